@@ -1,0 +1,36 @@
+* imagquad analog top
+
+.subckt imagquad_analog vdd vss iref en run code0 code1 code2 code3 code4 code5 vi vq sq
+
+* bias and references
+xbias vdd vss iref en idac ibx ibl ibp iba ibc bias_gen
+xdac vdd vss idac code0 code1 code2 code3 code4 code5 en ibf ibs bias_dac
+xladder vdd vss en run vcm vamp ref_ladder
+
+* quadrature core
+xcore vdd vss vi vq vif vcm ibf ibs en vdta
+xcaps vi vq vss timing_caps
+
+* start-up excess and controlled loss at vi
+xexcess vdd vss vi vcm ibx en excess_gm
+xloss vdd vss vi vcm vctrl ibl en loss_pair
+
+* amplitude loop
+xpeak vdd vss vi vq vcm vamp ibp en run vpk peak_detector
+xagc vdd vss vpk vamp vctrl iba en run agc_ota
+
+* preset while run is low
+xpreset vdd vss vi vq vif vamp vcm run preset
+
+* squarer for the trim count
+xcomp vdd vss vi vcm ibc en sq comparator
+
+* wire estimates on the long top-level routes
+cw_vi vi vss 20f
+cw_vq vq vss 20f
+cw_vcm vcm vss 15f
+cw_vamp vamp vss 10f
+cw_vctrl vctrl vss 5f
+cw_vpk vpk vss 5f
+
+.ends imagquad_analog
