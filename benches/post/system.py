@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Figures of the system bench from its waveform file."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves  # noqa: E402
+
+COLUMNS = ["vi", "vq", "vcm", "en", "done", "fail", "code0", "code1", "code2", "code3", "code4", "code5", "idd"]
+SETTLE_AFTER_DONE = 50e-6
+SETTLED_SPAN = 100e-6
+
+
+def code_at(wave, when, half):
+    index = int(np.searchsorted(wave["time"], when))
+    if index >= wave["time"].size:
+        raise waves.MeasureError("the run ends before the code can be read")
+    return sum((wave[f"code{bit}"][index] > half) << bit for bit in range(6))
+
+
+def measure(wave, vdd):
+    """Return the figures as (name, value) pairs, in print order."""
+    half = vdd / 2
+    time, figures = wave["time"], []
+
+    # enable, trim and its result
+    t_enable = waves.first_rise(time, wave["en"], half)
+    if t_enable is None:
+        raise waves.MeasureError("en never rises")
+    t_done = waves.first_rise(time, wave["done"], half, after=t_enable)
+    if t_done is None:
+        raise waves.MeasureError("done never rises after enable")
+    code = code_at(wave, t_done + 2e-6, half)
+    failed = int(wave["fail"][np.searchsorted(time, t_done + 2e-6)] > half)
+    figures += [("trim_code", code), ("trim_fail", failed)]
+    if not failed and 1 <= code <= 62:
+        figures.append(("trim_done_us", (t_done - t_enable) * 1e6))
+    else:
+        print(f"trim ended with code {code} and fail {failed}: no trim_done_us", file=sys.stderr)
+
+    # steady state after trim
+    falls = waves.crossings(time, wave["en"], half, rising=False)
+    falls = falls[falls > t_done]
+    if falls.size == 0:
+        raise waves.MeasureError("en never falls after done")
+    t_disable = float(falls[0])
+    steady = waves.window(wave, t_done + SETTLE_AFTER_DONE, t_disable - 5e-6)
+    freq, first, last = waves.frequency(steady["time"], steady["vi"])
+    whole = waves.window(steady, first, last)
+    vi_amp, vi_phase = waves.harmonics(whole["time"], whole["vi"], freq)
+    vq_amp, vq_phase = waves.harmonics(whole["time"], whole["vq"], freq)
+    figures += [
+        ("freq_khz", freq / 1e3),
+        ("phase_deg", waves.lag_degrees(vi_phase[0], vq_phase[0])),
+        ("amp_mv", vi_amp[0] * 1e3),
+        ("vq_amp_mv", vq_amp[0] * 1e3),
+        ("thd_pct", waves.thd_percent(vi_amp)),
+        ("idd_ua", float(np.mean(whole["idd"])) * 1e6),
+    ]
+
+    # start-ups: first enable and re-enable
+    t_again = waves.first_rise(time, wave["en"], half, after=t_disable)
+    if t_again is None:
+        raise waves.MeasureError("en never rises again after the disable")
+    centre = float(np.mean(steady["vcm"]))
+    first_start = waves.window(wave, t_enable, t_disable)
+    ends, amplitudes = waves.cycle_amplitudes(first_start["time"], first_start["vi"], centre)
+    _, first_overshoot, _ = waves.settling(ends, amplitudes, t_enable, t_done + SETTLE_AFTER_DONE)
+    restart = waves.window(wave, t_again, time[-1])
+    ends, amplitudes = waves.cycle_amplitudes(restart["time"], restart["vi"], centre)
+    t90, again_overshoot, _ = waves.settling(ends, amplitudes, t_again, time[-1] - SETTLED_SPAN)
+    figures += [
+        ("t90_us", t90 * 1e6),
+        ("env_overshoot_pct", max(first_overshoot, again_overshoot)),
+    ]
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(folder, "system.dat")
+    try:
+        wave = waves.read_table(path, COLUMNS)
+        vdd = float(os.environ.get("SIGNOFF_VDD") or np.max(wave["en"]))
+        figures = measure(wave, vdd)
+    except waves.MeasureError as error:
+        sys.exit(f"system: {error}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
