@@ -1,0 +1,69 @@
+# imagquad build, tests and sign-off
+
+PYTHON ?= python3
+IVERILOG ?= iverilog
+VVP ?= vvp
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+RTL := rtl/imagquad_trim.sv
+
+.PHONY: all rtl netlists synth test unit logic-test signoff ci blocks mode-changes clean
+
+all: rtl netlists synth
+
+# logic for the system bench's d_cosim
+rtl: build/rtl/imagquad_trim.vvp
+
+build/rtl/imagquad_trim.vvp: $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+# generated netlists
+netlists: spice/timing_caps.spice spice/bias_dac.spice
+
+spice/timing_caps.spice: scripts/timing_caps.py
+	$(PYTHON) scripts/timing_caps.py $@
+
+spice/bias_dac.spice: spice/bias_dac.py
+	$(PYTHON) spice/bias_dac.py $@
+
+# synthesis check of the trim logic
+synth: build/rtl/imagquad_trim.json
+
+build/rtl/imagquad_trim.json: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -p "read_slang $(RTL); synth -top imagquad_trim; check -assert; write_json $@"
+
+# project tests: measurements and logic
+test: unit logic-test
+
+unit:
+	$(PYTHON) tests/run_unit.py
+
+logic-test: build/rtl/trim_tb.vvp
+	$(PYTHON) tests/run_logic.py build/rtl/trim_tb.vvp
+
+build/rtl/trim_tb.vvp: $(RTL) tests/trim_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $(RTL) tests/trim_tb.sv
+
+# sign-off of every configuration, whole
+signoff: all
+	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+ci: all test signoff
+
+# block benches at one corner, for design and the datasheet
+CORNER ?= tt
+BLOCK_BENCHES := vdta_dc vdta_ac bias_dac_dc ref_ladder comparator peak_detector agc_ota_ac loss_excess_dc
+blocks: all
+	@for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim signoff/imagquad.toml $$bench --corner $(CORNER) || exit 1; done
+
+# mode changes outside CI: short and long disables, recorded in doc/
+mode-changes: all
+	$(PYTHON) scripts/mode_changes.py doc/mode_changes.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,121 @@
+# imagquad
+
+imagquad is a trimmed 100 kHz quadrature sine source for the bioimpedance front end of a wearable body-composition chip, on SKY130. One voltage differencing transconductance amplifier (VDTA), built from two Arbel-Goldminz transconductors, drives two grounded 20 pF MIM capacitors, so f0 = gm/(2 pi C) and the quadrature output `vq` lags the in-phase output `vi` by 90 degrees. A small excess conductance starts the oscillation, and an amplitude loop (a sampling peak detector, an integrating OTA and a controlled loss pair) holds `vi` at 100 mV peak. A 6-bit bias DAC sets both transconductors, and a start-up search in SystemVerilog picks its code by counting 1 MHz clock cycles over 16 periods of the squared output.
+
+## Block diagram
+
+```
+  iref 1 uA ─► bias_gen ─► bias_dac ◄── code[5:0] ◄──────────────┐
+                              │ ibf, ibs                          │
+                              ▼                                   │
+              ┌──────────── vdta ────────────┐                    │
+              │ gmF: vi - vcm  ─► vq (C2)    │── vq ─► I/Q ref    │
+              │ gmS: vq - vcm  ─► vi (C1)    │── vi ─► excitation │
+              └──────────────────────────────┘                    │
+   at vi:  excess_gm (start)                                      │
+           loss_pair ◄─ vctrl ◄─ agc_ota ◄─ peak_detector ◄─ vi, vq
+           preset (vi to vamp, vq to vcm while run is low)        │
+           comparator ─► sq ──────────────────────► imagquad_trim ┘
+  ref_ladder ─► vcm, vamp            clk 1 MHz, rst_n, en, keep ─►┘ ─► run, done, fail
+```
+
+The analog top `imagquad_analog` (spice/imagquad_analog.spice) connects the blocks. The whole IP is `imagquad_analog` plus the trim logic `imagquad_trim` (rtl/imagquad_trim.sv), joined through the kit's sky130_fd_sc_hd buffer cells.
+
+## Results
+
+All figures come from the schematic (transistors with junction areas and estimated wire loads). Nothing is extracted yet, and the model does not exist yet. The system-level figures come from `signoff run signoff/imagquad.toml` on this revision (the system and range benches, about 24 minutes on 8 cores), which writes them to build/signoff/imagquad/spec/values.csv. The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance, and the fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance.
+
+| Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Enable to trim done (us) | at most 1200 | 1062.3 | 1066.3 | 1001.3 | system |
+| Trim code found | 1 to 62 | 29 | 51 | 18 | system |
+| Frequency after trim (kHz) | 98 to 102 | 99.60 | 99.70 | 99.99 | system |
+| Lag of `vq` behind `vi` (deg) | 87 to 93 | 90.27 | 90.17 | 90.32 | system |
+| Lag over ten mismatch samples (deg) | 87 to 93 | | 90.14 to 90.20 | | system |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 105.4 | 95.8 | 113.2 | system |
+| THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.99 | 0.79 | 1.90 | system |
+| Start-up to 90% amplitude (us) | at most 500 | 41.8 | 61.9 | 41.7 | system |
+| Start-up over ten mismatch samples (us) | at most 500 | | 41.6 to 303.4 | | system |
+| Supply current after trim (uA) | at most 50, tt only | 25.0 | | | system |
+| Envelope overshoot (%) | at most 20 | 2.6 | 6.4 | 2.9 | system |
+| Frequency at code 0 (kHz) | at most 98 | 72.5 | 61.1 | 80.5 | range |
+| Frequency at code 63 (kHz) | at least 102 | 126.6 | 107.4 | 140.9 | range |
+| Frequency at code 32, untrimmed (kHz) | reported | 102.0 | 86.4 | 113.6 | range |
+| Largest step between codes (%) | at most 1.5 | not measured, the model is not built | | | |
+| Model against transistors (%) | at most 3 | not measured, the model is not built | | | |
+| VDTA and capacitor core area (um2) | reported | not measured, no layout yet | | | |
+
+One of the ten mismatch samples at slow ends its search at code 63, outside the valid range, and another overshoots by 29% after start-up. Neither is judged by a row of the specification, and both are on the pending list.
+
+The shortest bench of each block gives these figures at tt (`make blocks`, schematic):
+
+| Block | Figure | Value | Bench |
+|---|---|---|---|
+| vdta | gm at codes 0, 26 and 63 of the DAC's current (uS) | 9.66, 13.00, 17.13 | vdta_dc |
+| vdta | n, the exponent of gm against bias current | 0.76 | vdta_dc |
+| vdta | large-signal gm rise at 100 mV (%) | 4.0 | vdta_dc |
+| vdta | third harmonic of the output current at 100 mV (%) | 0.96 | vdta_ac |
+| vdta | phase lag of gmF and gmS at 100 kHz (deg) | 0.33, 1.06 | vdta_ac |
+| bias_dac | output at codes 0, 26 and 63 (uA) | 0.805, 1.178, 1.710 | bias_dac_dc |
+| bias_dac | largest step between codes (%) | 1.79 | bias_dac_dc |
+| ref_ladder | `vcm`, `vamp - vcm` | 0.900 V, 99.8 mV | ref_ladder |
+| ref_ladder | preset taps settled to 1 mV after enable (us) | 15.8 | ref_ladder |
+| comparator | hysteresis (mV), delays (ns) | 10.2, 388 and 401 | comparator |
+| peak_detector | error at 100 mV and 100 kHz (mV) | -0.19 | peak_detector |
+| agc_ota | loop crossover (kHz), zero (kHz), phase margin (deg) | 2.74, 0.99, 59.4 | agc_ota_ac |
+| loss_pair | gx, and gl at the preset `vctrl0` (uS) | 1.04, 1.49 | loss_excess_dc |
+
+Re-enables after a 10 us and a 200 us disable are recorded in doc/mode_changes.md (`make mode-changes`, schematic, tt).
+
+The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+## Sign-off
+
+The project needs the `signoff` command, installed on the design machine, to judge its figures. `signoff run signoff/imagquad.toml` runs every bench of the configuration at the tt, slow and fast corners, with ten fixed-seed mismatch samples at slow where the specification asks for them, and compares each figure with its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off yet.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | One rail, 1.62 to 1.98 V |
+| iref | input | 1 uA reference current sunk into the IP |
+| en | input | Enable. Low turns every bias and the ladder off, and `run` falls at once |
+| rst_n | input | Asynchronous reset of the logic, active low |
+| clk | input | 1 MHz reference clock, which must run during the 32-cycle preset and the search |
+| keep | input | Start at the held code without a search, after a search that ended without `fail` |
+| vi | output | In-phase sine, 100 mV peak around vdd/2, capacitive load of at most 2 pF |
+| vq | output | Quadrature sine, capacitive load of at most 1 pF |
+| sq | output | In-phase square wave |
+| code[5:0], done, fail, run | outputs | Trim code and status |
+
+## Operation
+
+When `en` rises, the bias and the reference ladder turn on while `run` is low. The preset switches hold `vi` at `vamp` and `vq` at `vcm` for 32 clock cycles, so the oscillation starts at its target amplitude. A low-resistance boost string in the ladder charges the taps, and the capacitors on them, within the preset, and the amplitude loop's control voltage and its capacitor are held at their balance point. The logic then loads code 32, waits four periods of `sq`, and judges six codes from the most significant bit down, each over 16 periods of `sq`. `done` rises after the sixth judgement, 1.0 to 1.1 ms after enable. With `keep` high at the next enable, the held code is used at once, but only if the last search ended without `fail` and no reset came since. Otherwise a new search is made. If `sq` has no edge for 64 clock cycles, the search ends with `fail` high and code 32.
+
+## Building and testing
+
+You need ngspice, Icarus Verilog, Yosys (with its built-in read_slang), Python 3 with NumPy, GNU make and `signoff`. The test command, which CI runs through .ci/run, is:
+
+```
+make ci
+```
+
+It builds the logic and the generated netlists, runs the unit tests of the waveform measurements and the trim logic testbench, and runs `signoff run` on each configuration in signoff/. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make test` | Unit tests of the measurements and the logic testbench in Icarus |
+| `make blocks` | The shortest bench of each block at one corner (`CORNER=tt` by default) |
+| `make mode-changes` | Re-enables after a 10 us and a 200 us disable, written to doc/mode_changes.md |
+| `make netlists` | Regenerates the netlists that scripts type out (the DAC and the timing capacitors) |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| spice/ | One subcircuit per block, hand-written except bias_dac.spice and timing_caps.spice, which are generated by the scripts beside them |
+| rtl/ | The trim logic |
+| benches/ | ngspice decks, and benches/post/ with the waveform measurements |
+| signoff/ | The sign-off configuration, the rows of the specification and the pending list |
+| tests/ | Unit tests, the logic testbench, and their cases |
+| doc/ | Design review, design notes and mode-change results |
