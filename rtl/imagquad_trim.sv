@@ -42,6 +42,7 @@ module imagquad_trim #(
     logic       run_q;
     logic       trim_valid;
     logic       use_held;
+    logic       recount;
 
     logic [8:0] measured;
     logic [5:0] judged;
@@ -85,6 +86,7 @@ module imagquad_trim #(
             fail         <= 1'b0;
             trim_valid   <= 1'b0;
             use_held     <= 1'b0;
+            recount      <= 1'b0;
         end else if (!en_s) begin
             state <= IDLE;
             run_q <= 1'b0;
@@ -102,6 +104,7 @@ module imagquad_trim #(
                         trial_bit  <= 6'b100000;
                         fail       <= 1'b0;
                         trim_valid <= 1'b0;
+                        recount    <= 1'b0;
                     end
                 end
 
@@ -144,7 +147,21 @@ module imagquad_trim #(
                             periods <= '0;
                             count   <= '0;
                             result  <= judged;
-                            if (trial_bit == 6'b000001) begin
+                            if (recount) begin
+                                // second count of code 32, with the amplitude settled:
+                                // slow keeps 32, fast gives 31
+                                state      <= HOLD;
+                                code       <= (measured > TARGET) ? 6'd32 : 6'd31;
+                                done       <= 1'b1;
+                                trim_valid <= 1'b1;
+                            end else if (trial_bit == 6'b000001 && judged == 6'd32) begin
+                                // Bit 5 was judged in the first count, while the envelope
+                                // still sags after run and the oscillator reads slow. A
+                                // search that kept it and rejected every later bit may
+                                // belong at 31, so count code 32 once more.
+                                recount <= 1'b1;
+                                code    <= 6'd32;
+                            end else if (trial_bit == 6'b000001) begin
                                 state      <= HOLD;
                                 code       <= judged;
                                 done       <= 1'b1;

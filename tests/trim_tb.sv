@@ -23,10 +23,16 @@ module trim_tb;
 
     always #500 clk = !clk;
 
-    // oscillator stand-in: frequency rises 1.1% a code, 100 kHz near code 26.3
+    // oscillator stand-in: frequency rises 1.1% a code, 100 kHz near code 26.3;
+    // for 200 us after run rises it reads first_slow_pct slower, as the envelope sags
+    real  first_slow_pct = 0.0;
+    time  run_rose = 0;
+    always @(posedge run) run_rose = $time;
+
     real half_period_ns;
     always begin
         half_period_ns = 5000.0 / (1.0 + 0.011 * (real'(code) - best_code));
+        if ($time - run_rose < 200_000) half_period_ns = half_period_ns * (1.0 + first_slow_pct / 100.0);
         #(half_period_ns);
         if (run && !sq_stop) sq = !sq;
         else if (!run) sq = 1'b0;
@@ -106,6 +112,30 @@ module trim_tb;
         sq_stop = 1'b0;
         enable_and_wait(1'b1, took);
         check("keep after a failed search searches again", done && !fail && took > 900_000);
+
+        // A first count that reads 0.9% slow keeps bit 5 on a chip whose right code is 31.
+        // Code 32 runs 0.77% fast once settled, so the second count of code 32 gives 31.
+        disable_for(10_000);
+        best_code = 31.3;
+        first_slow_pct = 0.9;
+        enable_and_wait(1'b0, took);
+        check("a slow first count on a chip that needs 31 ends at 31", done && !fail && code == 6'd31);
+        check("the search with a second count ends within 1200 us", took < 1_200_000);
+        disable_for(10_000);
+
+        // The same chip with a right code of 32 (0.33% slow at 32) keeps 32.
+        best_code = 32.3;
+        enable_and_wait(1'b0, took);
+        check("a chip that needs 32 keeps 32 after the second count", done && !fail && code == 6'd32);
+        disable_for(10_000);
+
+        // A chip whose right code is 33 never comes to the second count.
+        best_code = 33.4;
+        enable_and_wait(1'b0, took);
+        check("a chip that needs 33 ends at 33", done && !fail && code == 6'd33);
+        first_slow_pct = 0.0;
+        disable_for(10_000);
+        enable_and_wait(1'b0, took);
 
         // run falls with en at once
         en = 1'b0;
