@@ -76,10 +76,10 @@ Second review
    * - S2
      - The stability row reads overshoot after a preset start, which has no step in it, so a loop with about 22 degrees of margin would pass.
      - medium
-     - Disturb the settled amplitude by about 10% with a current pulse into ``vi`` and judge the damping of the recovery against 50 degrees of margin.
-     - Not covered yet: the disturbance bench and its row are pending. The ``agc_ota`` AC bench prints the computed margin in the meantime.
+     - The ``amp_step`` bench kicks the settled envelope by about 10% with a charge step into ``vq`` at its negative peak, where a charge moves the amplitude and not the phase (a bench flip-flop clocked by ``sq`` times it). The loop is type 2: the envelope integrates the net conductance at ``vi`` and the OTA is proportional and integral. So the envelope swings back past its settled value at any damping, and the size of that swing against the kick gives the damping and the margin of the type-2 loop. The review's example of a damping of 0.2 swings back by 57% of its kick and reads 22.6 degrees.
+     - Rows ``amp_disturbance`` (at least 50 degrees) and ``amp_kick`` (a kick of 5 to 15%) of the project's configuration, at three corners. Mismatch samples are not run on this bench.
    * - S3
      - The first judgement sees the envelope sag while the parasitic loss is removed, so code 32 can read slow and a chip whose right code is 31 ends at 32.
      - medium
-     - When the search ends at 31 or 32, count code 32 once more with the amplitude settled and choose between them.
-     - Not covered yet: pending. The system bench's ``freq_khz`` at three corners shows only whether a corner lands on that boundary.
+     - Held for this design in direction, smaller in size: with code 32 from power-up, the count over the 4th to 20th periods after ``run`` reads 0.16% slow at tt, 0.35% at slow and 0.12% at fast against a count 290 us later (a quarter to a half of one count). When a search ends at 32 (bit 5 kept, every later bit rejected), the logic counts code 32 once more, then keeps 32 if it reads slow and takes 31 if not. A search that ends at 31 is not counted again: bit 5 was judged fast although the first count reads slow, so the judgement stands, and a further count there would end about 1230 us after enable, past the 1200 us of the function row, because every trial below 32 runs slower than 100 kHz.
+     - Icarus testbench ``tests/trim_tb.sv``: a chip that needs 31 with a first count 0.9% slow ends at 31 (run once against the logic without the second count, the same case ended at 32), a chip that needs 32 keeps 32, one that needs 33 is not counted again, and the search with a second count ends within 1200 us. The sign of the first count's error was simulated at the three nominal corners only, not over mismatch.

@@ -52,8 +52,8 @@ xmq2 vb pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 
 xmdb vb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit of diode bias
 xmd vb vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion, so gain is a current ratio
 
-* integrating capacitor, 12.3 pF, bottom plate on the diode
-xci vctrl vb sky130_fd_pr__cap_mim_m3_1 w=78 l=78 $ sets the zero near 1 kHz
+* integrating capacitor, about 19 pF, bottom plate on the diode
+xci vctrl vb sky130_fd_pr__cap_mim_m3_1 w=97 l=97 $ zero near 0.65 kHz, a quarter of the crossover: 12.3 pF read 48 deg at slow in the kick bench
 
 * vctrl0 replica, four copies of the loss tail at 344 nA each: 1.375 times the tail at which
 * gl equals gx, because the regulated loop settles there (the VDTA's excess phase adds negative
@@ -91,7 +91,7 @@ xme4 rr1 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.
 
 * vb replica: xmd carries one unit at balance, so eight copies on eight units sit at the same
 * voltage with an eighth of the resistance. Holding vb there during the preset settles xci's
-* bottom plate, which xmd alone would take about 40 us to do and would finish after run rises.
+* bottom plate, which xmd alone would take about 60 us to do and would finish after run rises.
 xmvr1 vbr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units, 100 nA
 xmvr2 vbr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xmvr3 vbr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit

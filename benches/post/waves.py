@@ -134,3 +134,108 @@ def settling(ends, amplitudes, start, settled_from):
     peak = float(amplitudes[after].max())
     overshoot = max(0.0, 100.0 * (peak - settled) / settled)
     return t90, overshoot, settled
+
+
+def cycle_fundamentals(time, value, centre):
+    """Fundamental amplitude of each whole cycle between rising crossings of centre, with the cycle's start and end.
+
+    Each cycle is fitted with a constant, a cosine and a sine at its own frequency, so a slow
+    drift of the envelope and the harmonics move the reading less than a peak-to-peak would.
+    """
+    edges = crossings(time, value, centre)
+    if edges.size < 2:
+        raise MeasureError("fewer than two rising crossings")
+    starts, ends, amplitudes = [], [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 8:
+            raise MeasureError("a cycle with fewer than eight samples")
+        amplitude, _ = harmonics(time[inside], value[inside], 1.0 / (stop - start), count=1)
+        starts.append(start)
+        ends.append(stop)
+        amplitudes.append(float(amplitude[0]))
+    return np.array(starts), np.array(ends), np.array(amplitudes)
+
+
+def type2_swing(zeta):
+    """Opposite swing, as a fraction of the kick, of a type-2 loop's recovery from a kick.
+
+    The envelope integrates the net conductance and the amplitude loop is proportional and
+    integral, so after a kick e0 of the envelope (the loop's integral state unchanged) the error
+    is the derivative of the loop's impulse response: with poles p1 and p2 of
+    s^2 + 2 zeta wn s + wn^2, e(t) / e0 = (p1 exp(p1 t) - p2 exp(p2 t)) / (p1 - p2). It crosses
+    zero once, at any damping, and this returns the largest excursion past zero.
+    """
+    if zeta <= 0:
+        raise MeasureError("no positive damping")
+    if abs(zeta - 1.0) < 1e-6:
+        zeta = 1.0 + 1e-6
+    root = np.sqrt(complex(zeta**2 - 1.0))
+    p1, p2 = -zeta + root, -zeta - root
+    slow = min(abs(p1.real), abs(p2.real))
+    time = np.linspace(0.0, 12.0 / slow + 4.0 * math.pi, 40001)
+    error = ((p1 * np.exp(p1 * time) - p2 * np.exp(p2 * time)) / (p1 - p2)).real
+    return float(-error.min())
+
+
+def damping_from_swing(swing):
+    """Damping of the type-2 amplitude loop whose recovery swings back by that fraction of its kick."""
+    if swing <= type2_swing(20.0):
+        raise MeasureError("the envelope does not swing past its settled value, as a type-2 loop must")
+    if swing >= type2_swing(0.01):
+        raise MeasureError("the envelope's swing does not decay")
+    low, high = 0.01, 20.0
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if type2_swing(middle) > swing:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def type2_margin(zeta):
+    """Phase margin in degrees of the type-2 loop wn^2 (1 + 2 zeta s / wn) / s^2."""
+    if zeta <= 0:
+        raise MeasureError("no positive damping")
+    cross = math.sqrt(2 * zeta**2 + math.sqrt(4 * zeta**4 + 1))
+    return math.degrees(math.atan(2 * zeta * cross))
+
+
+# Largest drift of the envelope over the reference span, as a fraction of its value. A slow mode
+# of the loop may still creep when the kick comes; its straight line is carried on through the
+# recovery, which holds for a mode much slower than the recovery, and a larger drift fails.
+SETTLED_DRIFT = 5e-3
+
+
+def recovery(starts, ends, amplitudes, kick, reference_span):
+    """Size of an envelope kick and the swing back past the settled value.
+
+    The settled value is the straight line through the amplitudes of the whole cycles within
+    reference_span before the kick, carried on after it; it must not drift by more than
+    SETTLED_DRIFT over that span. The kick is the error of the first whole cycle after it: the peak detector
+    samples once a period, so the loop has barely acted by then, and any pull-back already made
+    reads as a smaller kick, a larger swing and so a lower margin. Returns the kick (a fraction of
+    the settled value, with its sign) and the largest excursion of the other sign after it, as a
+    fraction of the kick (zero if there is none).
+    """
+    before = (starts >= kick - reference_span) & (ends <= kick)
+    if np.count_nonzero(before) < 3:
+        raise MeasureError("fewer than three cycles before the kick")
+    middle = 0.5 * (starts + ends)
+    slope, settled = np.polyfit(middle[before] - kick, amplitudes[before], 1)
+    if abs(slope) * reference_span > SETTLED_DRIFT * settled:
+        raise MeasureError(
+            f"the envelope drifts by {100 * slope * reference_span / settled:.2f}% over the span before the kick, "
+            f"so it is not settled"
+        )
+    after = starts >= kick
+    if np.count_nonzero(after) < 3:
+        raise MeasureError("fewer than three cycles after the kick")
+    error = amplitudes[after] / (settled + slope * (middle[after] - kick)) - 1.0
+    kick_size = float(error[0])
+    if kick_size == 0:
+        raise MeasureError("the kick does not move the envelope")
+    back = -np.sign(kick_size) * error[1:]
+    swing = float(back.max())
+    return kick_size, max(0.0, swing) / abs(kick_size)

@@ -62,7 +62,7 @@ The shortest bench of each block gives these figures at tt (`make blocks`, schem
 | ref_ladder | preset taps settled to 1 mV after enable (us) | 15.8 | ref_ladder |
 | comparator | hysteresis (mV), delays (ns) | 10.2, 388 and 401 | comparator |
 | peak_detector | error at 100 mV and 100 kHz (mV) | -0.19 | peak_detector |
-| agc_ota | loop crossover (kHz), zero (kHz), phase margin (deg) | 2.74, 0.99, 59.4 | agc_ota_ac |
+| agc_ota | loop crossover (kHz), zero (kHz), phase margin (deg) | 2.64, 0.64, 66.1 | agc_ota_ac |
 | loss_pair | gx, and gl at the preset `vctrl0` (uS) | 1.04, 1.49 | loss_excess_dc |
 
 Re-enables after a 10 us and a 200 us disable are recorded in doc/mode_changes.md (`make mode-changes`, schematic, tt).
@@ -90,7 +90,7 @@ The project needs the `signoff` command, installed on the design machine, to jud
 
 ## Operation
 
-When `en` rises, the bias and the reference ladder turn on while `run` is low. The preset switches hold `vi` at `vamp` and `vq` at `vcm` for 32 clock cycles, so the oscillation starts at its target amplitude. A low-resistance boost string in the ladder charges the taps, and the capacitors on them, within the preset, and the amplitude loop's control voltage and its capacitor are held at their balance point. The logic then loads code 32, waits four periods of `sq`, and judges six codes from the most significant bit down, each over 16 periods of `sq`. `done` rises after the sixth judgement, 1.0 to 1.1 ms after enable. With `keep` high at the next enable, the held code is used at once, but only if the last search ended without `fail` and no reset came since. Otherwise a new search is made. If `sq` has no edge for 64 clock cycles, the search ends with `fail` high and code 32.
+When `en` rises, the bias and the reference ladder turn on while `run` is low. The preset switches hold `vi` at `vamp` and `vq` at `vcm` for 32 clock cycles, so the oscillation starts at its target amplitude. A low-resistance boost string in the ladder charges the taps, and the capacitors on them, within the preset, and the amplitude loop's control voltage and its capacitor are held at their balance point. The logic then loads code 32, waits four periods of `sq`, and judges six codes from the most significant bit down, each over 16 periods of `sq`. `done` rises after the sixth judgement, 1.0 to 1.1 ms after enable. The first judgement runs while the envelope still sags a little after `run`, which makes code 32 read slow by 0.1 to 0.4%, so a search that ends at 32 counts code 32 once more and takes 31 if that count reads fast; it still ends within about 1.16 ms. With `keep` high at the next enable, the held code is used at once, but only if the last search ended without `fail` and no reset came since. Otherwise a new search is made. If `sq` has no edge for 64 clock cycles, the search ends with `fail` high and code 32.
 
 ## Building and testing
 

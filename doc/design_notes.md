@@ -34,3 +34,16 @@ Figures in this section are from the system deck at tt on the schematic, or from
 
 ## Trim range
 - With the reference mirror at 37 units, the search ended at code 34 at tt, 58 at slow and 22 at fast, and two of the ten mismatch samples at slow ran out of range at code 63 (one of them at 98.6 kHz). Code 63 gave only 103.3 kHz at slow, and code 0 gave 77.1 kHz at fast, so the window sat high in the DAC's range. The reference mirror now has 35 units, which raises every DAC current by 5.7% and moves the codes down by about four steps. The bias currents of the VDTA benches follow the DAC (0.805, 1.178 and 1.710 uA at codes 0, 26 and 63 at tt).
+
+## Trim search: the first count
+- With code 32 forced from power-up and `run` at 60 us (a copy of the range bench), the frequency over the 4th to 20th periods after `run`, the span of the first count, read 101.96 kHz at tt against 102.13 kHz over a span 290 us later (0.16% slow), 86.39 against 86.70 kHz at slow (0.35%) and 113.54 against 113.68 kHz at fast (0.12%). The envelope still sags after `run`, and the frequency follows it. One count is 0.63%, so a chip whose right code is 31 and whose code 32 lies within a third of a count of the target could keep bit 5 and end at 32.
+- Fix: when the search ends at 32, the logic counts code 32 once more, with the amplitude settled, and keeps 32 only if that count reads slow. At the trim frequencies of tt (f(code) near 1.1% a step), a search that ends at 32 runs 32 + 3 + 40 us of preset, synchronisation and wait, then counts of about 160, 141, 150, 155, 157, 159 and 160 us (codes 32, 48, 40, 36, 34, 33 and 32 again), about 1157 us in all. A second count after a search that ends at 31 would follow trials at 16, 24, 28, 30 and 31, all slower than 100 kHz (about 184, 172, 165, 162 and 160 us), and end near 1230 us, past the 1200 us of the function row; it is not needed, since the first count's error is slow at all three corners and bit 5 was then judged fast in spite of it.
+
+## Amplitude step bench and the integrating capacitor
+Figures here are from the amp_step bench (code 32, schematic), run alone with `signoff sim` at the corner named.
+
+- The kick was first timed by the kit's sky130_fd_sc_hd__dfxtp_1 cell, clocked by the buffered `sq` with D tied to the bench's arm signal. Its output followed its clock after the kick, and in one run stepped at 259 us, while D was still low, with trapezoidal and with Gear integration and with a kit buffer after it. The cause was not traced. Each toggle was a further kick, and the first reading (a kick of 29%) was wrong. The bench now uses ngspice's digital flip-flop between bridges, followed by a kit buffer, and the kick steps once.
+- The first reading of the recovery took the ratio of the swing back to the kick as the log decrement of a type-1 second-order loop, and read 43.8 degrees at tt. The amplitude loop is type 2: its zero makes the envelope swing back past its settled value even when the loop is well damped. Read as a type-2 loop, the same run gave a damping of 0.61 and 59.6 degrees, against 59.4 degrees from the agc_ota AC bench at tt.
+- Taking the kick from the first two cycles after it, extended back to the kick's instant, read 67.5 degrees in that run. The peak detector samples once a period, so the envelope holds for about the first cycle after the kick, and that extension overstated the kick. The bench takes the first whole cycle after the kick, which can only read the margin low.
+- With the kick 440 us after `run`, slow read 40.1 degrees, but the envelope was still creeping up by about 1% in 100 us when the kick came, and the settled value taken before the kick was wrong. The kick now comes 940 us after `run`, and the measurement fails if the envelope drifts by more than 0.5% over the 200 us before the kick. At slow it still creeps by about 0.2% in that span (tt and fast wander by 0.1 to 0.2%), so the straight line fitted over that span is carried on as the settled value through the recovery. With 12.3 pF of integrating capacitor this read 62.5 degrees at tt, 48.3 at slow and 65.4 at fast: slow missed the project's row of 50 degrees. The agc_ota AC bench gave 58.1 degrees at slow; it leaves out the peak detector's sampling.
+- Fix: the integrating capacitor went from 12.3 pF (78 by 78 um) to about 19 pF (97 by 97 um), which moves the zero from 0.99 to 0.64 kHz at tt, under a quarter of the 2.64 kHz crossover, while the proportional path keeps the crossover where it was. The amp_step bench then read 70.5 degrees at tt, 67.5 at slow and 68.0 at fast, and the AC bench 66.1 degrees at tt. Seven units in place of five in the proportional pair, tried at tt with the earlier bench, read 58.0 degrees against 59.6, and was not taken.
