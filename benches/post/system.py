@@ -80,16 +80,7 @@ def measure(wave, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(folder, "system.dat")
-    try:
-        wave = waves.read_table(path, COLUMNS)
-        vdd = float(os.environ.get("SIGNOFF_VDD") or np.max(wave["en"]))
-        figures = measure(wave, vdd)
-    except waves.MeasureError as error:
-        sys.exit(f"system: {error}")
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    waves.post_main("system", COLUMNS, measure, "en")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """Waveform measurements for the imagquad benches."""
 
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -239,3 +241,18 @@ def recovery(starts, ends, amplitudes, kick, reference_span):
     back = -np.sign(kick_size) * error[1:]
     swing = float(back.max())
     return kick_size, max(0.0, swing) / abs(kick_size)
+
+
+def post_main(bench, columns, measure, vdd_column):
+    """Read the bench's waveform file (the first argument, or BENCH.dat in $SIGNOFF_DIR), measure
+    it, and print its figures as 'name = value'; exit non-zero with the reason when it can't."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(folder, f"{bench}.dat")
+    try:
+        wave = read_table(path, columns)
+        vdd = float(os.environ.get("SIGNOFF_VDD") or np.max(wave[vdd_column]))
+        figures = measure(wave, vdd)
+    except MeasureError as error:
+        sys.exit(f"{bench}: {error}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
