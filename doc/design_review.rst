@@ -49,7 +49,7 @@ First review
      - A 1 uA integrating OTA needs 1.2 to 2.4 nF for its zero, and a weak-inversion loss tail makes the loop gain follow the loss at balance.
      - medium
      - The OTA tail runs at tens of nA, the zero comes from a proportional path, and the loss tail is degenerated so it is linear in ``vctrl``.
-     - ``agc_ota`` AC bench (gain and phase at the crossover, ``pm_deg``); system ``env_overshoot_pct``.
+     - ``agc_ota`` AC bench (gain and phase at the crossover, ``pm_deg``); system ``env_overshoot_pct``; the ``amp_step`` bench's margin (S2 below).
    * - R8
      - The first trim count runs while the amplitude, and with it the frequency, is still rising.
      - medium
@@ -77,7 +77,7 @@ Second review
      - The stability row reads overshoot after a preset start, which has no step in it, so a loop with about 22 degrees of margin would pass.
      - medium
      - The ``amp_step`` bench kicks the settled envelope by about 10% with a charge step into ``vq`` at its negative peak, where a charge moves the amplitude and not the phase (a bench flip-flop clocked by ``sq`` times it). The loop is type 2: the envelope integrates the net conductance at ``vi`` and the OTA is proportional and integral. So the envelope swings back past its settled value at any damping, and the size of that swing against the kick gives the damping and the margin of the type-2 loop. The review's example of a damping of 0.2 swings back by 57% of its kick and reads 22.6 degrees.
-     - Rows ``amp_disturbance`` (at least 50 degrees) and ``amp_kick`` (a kick of 5 to 15%) of the project's configuration, at three corners. Mismatch samples are not run on this bench.
+     - Rows ``amp_disturbance`` (at least 50 degrees) and ``amp_kick`` (a kick of 5 to 15%) of the project's configuration, at three corners: 70.5, 67.5 and 68.0 degrees at tt, slow and fast in the full sign-off run, after the integrating capacitor went from 12.3 to 19 pF (with 12.3 pF slow read 48.3 degrees; see the design notes). Mismatch samples are not run on this bench.
    * - S3
      - The first judgement sees the envelope sag while the parasitic loss is removed, so code 32 can read slow and a chip whose right code is 31 ends at 32.
      - medium

@@ -23,29 +23,31 @@ The analog top `imagquad_analog` (spice/imagquad_analog.spice) connects the bloc
 
 ## Results
 
-All figures come from the schematic (transistors with junction areas and estimated wire loads). Nothing is extracted yet, and the model does not exist yet. The system-level figures come from `signoff run signoff/imagquad.toml` on this revision (the system and range benches, about 24 minutes on 8 cores), which writes them to build/signoff/imagquad/spec/values.csv. The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance, and the fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance.
+All figures come from the schematic (transistors with junction areas and estimated wire loads). Nothing is extracted yet, and the model does not exist yet. The system-level figures come from `signoff run signoff/imagquad.toml` on this revision (the system, range and amplitude step benches, about 25 minutes on 8 cores), which writes them to build/signoff/imagquad/spec/values.csv. The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance, and the fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Enable to trim done (us) | at most 1200 | 1062.3 | 1066.3 | 1001.3 | system |
+| Enable to trim done (us) | at most 1200 | 1062.3 | 1065.3 | 1001.3 | system |
 | Trim code found | 1 to 62 | 29 | 51 | 18 | system |
-| Frequency after trim (kHz) | 98 to 102 | 99.60 | 99.70 | 99.99 | system |
+| Frequency after trim (kHz) | 98 to 102 | 99.61 | 99.69 | 99.99 | system |
 | Lag of `vq` behind `vi` (deg) | 87 to 93 | 90.27 | 90.17 | 90.32 | system |
-| Lag over ten mismatch samples (deg) | 87 to 93 | | 90.14 to 90.20 | | system |
-| Amplitude of `vi` (mV peak) | 85 to 115 | 105.4 | 95.8 | 113.2 | system |
+| Lag over ten mismatch samples (deg) | 87 to 93 | | 90.14 to 90.19 | | system |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 105.5 | 95.6 | 113.3 | system |
 | THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.99 | 0.79 | 1.90 | system |
 | Start-up to 90% amplitude (us) | at most 500 | 41.8 | 61.9 | 41.7 | system |
-| Start-up over ten mismatch samples (us) | at most 500 | | 41.6 to 303.4 | | system |
+| Start-up over ten mismatch samples (us) | at most 500 | | 41.6 to 284.1 | | system |
 | Supply current after trim (uA) | at most 50, tt only | 25.0 | | | system |
-| Envelope overshoot (%) | at most 20 | 2.6 | 6.4 | 2.9 | system |
+| Envelope overshoot (%) | at most 20 | 2.3 | 7.8 | 2.1 | system |
+| Amplitude loop margin from a kick of the settled envelope (deg) | at least 50 (the project's own row) | 70.5 | 67.5 | 68.0 | amp_step |
+| Size of that kick (%) | -15 to -5 (the project's own row) | -9.6 | -8.9 | -9.8 | amp_step |
 | Frequency at code 0 (kHz) | at most 98 | 72.5 | 61.1 | 80.5 | range |
-| Frequency at code 63 (kHz) | at least 102 | 126.6 | 107.4 | 140.9 | range |
-| Frequency at code 32, untrimmed (kHz) | reported | 102.0 | 86.4 | 113.6 | range |
+| Frequency at code 63 (kHz) | at least 102 | 126.7 | 107.4 | 141.0 | range |
+| Frequency at code 32, untrimmed (kHz) | reported | 102.1 | 86.5 | 113.6 | range |
 | Largest step between codes (%) | at most 1.5 | not measured, the model is not built | | | |
 | Model against transistors (%) | at most 3 | not measured, the model is not built | | | |
 | VDTA and capacitor core area (um2) | reported | not measured, no layout yet | | | |
 
-One of the ten mismatch samples at slow ends its search at code 63, outside the valid range, and another overshoots by 29% after start-up. Neither is judged by a row of the specification, and both are on the pending list.
+One of the ten mismatch samples at slow ends its search at code 63, outside the valid range, and another overshoots by 26.7% after start-up. Neither is judged by a row of the specification, and both are on the pending list.
 
 The shortest bench of each block gives these figures at tt (`make blocks`, schematic):
 
@@ -62,7 +64,7 @@ The shortest bench of each block gives these figures at tt (`make blocks`, schem
 | ref_ladder | preset taps settled to 1 mV after enable (us) | 15.8 | ref_ladder |
 | comparator | hysteresis (mV), delays (ns) | 10.2, 388 and 401 | comparator |
 | peak_detector | error at 100 mV and 100 kHz (mV) | -0.19 | peak_detector |
-| agc_ota | loop crossover (kHz), zero (kHz), phase margin (deg) | 2.64, 0.64, 66.1 | agc_ota_ac |
+| agc_ota | loop crossover (kHz), zero (kHz), phase margin (deg) | 2.64, 0.64, 66.1 (run alone after the integrating capacitor went to 19 pF) | agc_ota_ac |
 | loss_pair | gx, and gl at the preset `vctrl0` (uS) | 1.04, 1.49 | loss_excess_dc |
 
 Re-enables after a 10 us and a 200 us disable are recorded in doc/mode_changes.md (`make mode-changes`, schematic, tt).
