@@ -109,15 +109,23 @@ def thd_percent(amplitudes):
     return 100.0 * float(np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
 
 
-def cycle_amplitudes(time, value, centre):
-    """Half the peak-to-peak of each whole cycle between rising crossings of centre, with the cycle's end time."""
+def whole_cycles(time, value, centre, least):
+    """Each whole cycle between rising crossings of centre, as its start, end, times and values.
+
+    A cycle with fewer than least samples fails.
+    """
     edges = crossings(time, value, centre)
-    ends, amplitudes = [], []
     for start, stop in zip(edges[:-1], edges[1:]):
         inside = (time >= start) & (time <= stop)
-        if np.count_nonzero(inside) < 4:
-            raise MeasureError("a cycle with fewer than four samples")
-        part = value[inside]
+        if np.count_nonzero(inside) < least:
+            raise MeasureError(f"a cycle with fewer than {least} samples")
+        yield start, stop, time[inside], value[inside]
+
+
+def cycle_amplitudes(time, value, centre):
+    """Half the peak-to-peak of each whole cycle between rising crossings of centre, with the cycle's end time."""
+    ends, amplitudes = [], []
+    for _, stop, _, part in whole_cycles(time, value, centre, 4):
         ends.append(stop)
         amplitudes.append(0.5 * float(part.max() - part.min()))
     return np.array(ends), np.array(amplitudes)
@@ -144,18 +152,14 @@ def cycle_fundamentals(time, value, centre):
     Each cycle is fitted with a constant, a cosine and a sine at its own frequency, so a slow
     drift of the envelope and the harmonics move the reading less than a peak-to-peak would.
     """
-    edges = crossings(time, value, centre)
-    if edges.size < 2:
-        raise MeasureError("fewer than two rising crossings")
     starts, ends, amplitudes = [], [], []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = (time >= start) & (time <= stop)
-        if np.count_nonzero(inside) < 8:
-            raise MeasureError("a cycle with fewer than eight samples")
-        amplitude, _ = harmonics(time[inside], value[inside], 1.0 / (stop - start), count=1)
+    for start, stop, part_time, part in whole_cycles(time, value, centre, 8):
+        amplitude, _ = harmonics(part_time, part, 1.0 / (stop - start), count=1)
         starts.append(start)
         ends.append(stop)
         amplitudes.append(float(amplitude[0]))
+    if not starts:
+        raise MeasureError("fewer than two rising crossings")
     return np.array(starts), np.array(ends), np.array(amplitudes)
 
 
