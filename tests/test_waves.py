@@ -16,6 +16,7 @@ import waves  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 VDD = 1.8
+FIRST_CHANGE = 250e-6
 
 
 def sine(freq, amplitude, phase=0.0, span=200e-6, step=50e-9, third=0.0):
@@ -25,8 +26,10 @@ def sine(freq, amplitude, phase=0.0, span=200e-6, step=50e-9, third=0.0):
     return time, value
 
 
-def system_wave(first_bump=0.0, again_bump=0.0, code=26, fail=0, freq=100.4e3, lag=90.0):
-    """A synthetic system-bench record: enable, done, disable and re-enable, with envelope bumps."""
+def system_wave(first_bump=0.0, again_bump=0.0, code=26, fail=0, freq=100.4e3, lag=90.0,
+                first_freq=95e3, second=0.0, third=0.0):
+    """A synthetic system-bench record: enable, code 32 counted at first_freq, done, disable and
+    re-enable, with envelope bumps and harmonics given as fractions of the fundamental."""
     step = 0.1e-6
     time = np.arange(0, 2.3e-3, step)
     en = np.where((time > 20e-6) & (time < 1.65e-3) | (time > 1.70e-3), VDD, 0.0)
@@ -38,11 +41,12 @@ def system_wave(first_bump=0.0, again_bump=0.0, code=26, fail=0, freq=100.4e3, l
         inside = (time >= start) & (time < stop)
         age = time[inside] - start
         envelope[inside] = 0.1 * (1 + bump * np.exp(-((age - 100e-6) / 40e-6) ** 2))
-    omega = 2 * math.pi * freq
+    first = time < FIRST_CHANGE
+    phase = 2 * math.pi * np.where(first, first_freq * time, first_freq * FIRST_CHANGE + freq * (time - FIRST_CHANGE))
     wave = {
         "time": time,
-        "vi": 0.9 + envelope * np.cos(omega * time),
-        "vq": 0.9 + envelope * np.cos(omega * time - math.radians(lag)),
+        "vi": 0.9 + envelope * (np.cos(phase) + second * np.cos(2 * phase) + third * np.cos(3 * phase)),
+        "vq": 0.9 + envelope * np.cos(phase - math.radians(lag)),
         "vcm": np.full_like(time, 0.9),
         "en": en,
         "done": done,
@@ -50,7 +54,7 @@ def system_wave(first_bump=0.0, again_bump=0.0, code=26, fail=0, freq=100.4e3, l
         "idd": np.full_like(time, 40e-6),
     }
     for bit in range(6):
-        wave[f"code{bit}"] = np.full_like(time, VDD * ((code >> bit) & 1))
+        wave[f"code{bit}"] = np.where(first, VDD * ((32 >> bit) & 1), VDD * ((code >> bit) & 1))
     return wave
 
 
@@ -148,6 +152,24 @@ class SystemFigures(unittest.TestCase):
         self.assertNotIn("trim_done_us", figures(system_wave(code=63)))
         self.assertNotIn("trim_done_us", figures(system_wave(code=0)))
         self.assertIn("trim_done_us", figures(system_wave(code=62)))
+
+    def test_first_count_frequency(self):
+        self.assertAlmostEqual(figures(system_wave())["f_first_count_khz"], 95.0, delta=0.1)
+        self.assertAlmostEqual(figures(system_wave(first_freq=110e3))["f_first_count_khz"], 110.0, delta=0.1)
+
+    def test_code_that_never_leaves_32_fails(self):
+        wave = system_wave(code=32)
+        with self.assertRaises(waves.MeasureError):
+            system.measure(wave, VDD)
+
+    def test_second_and_third_harmonics_apart(self):
+        found = figures(system_wave(second=0.02, third=0.005))
+        self.assertAlmostEqual(found["h2_mv"], 2.0, delta=0.02)
+        self.assertAlmostEqual(found["h3_mv"], 0.5, delta=0.02)
+        found = figures(system_wave(second=0.005, third=0.02))
+        self.assertAlmostEqual(found["h2_mv"], 0.5, delta=0.02)
+        self.assertAlmostEqual(found["h3_mv"], 2.0, delta=0.02)
+        self.assertAlmostEqual(found["thd_pct"], 100 * math.hypot(0.005, 0.02), delta=0.02)
 
     def test_fail_gives_no_done_time(self):
         self.assertNotIn("trim_done_us", figures(system_wave(fail=1)))

@@ -12,6 +12,7 @@ import waves  # noqa: E402
 COLUMNS = ["vi", "vq", "vcm", "en", "done", "fail", "code0", "code1", "code2", "code3", "code4", "code5", "idd"]
 SETTLE_AFTER_DONE = 50e-6
 SETTLED_SPAN = 100e-6
+FIRST_COUNT_PERIODS = 16
 
 
 def code_at(wave, when, half):
@@ -19,6 +20,21 @@ def code_at(wave, when, half):
     if index >= wave["time"].size:
         raise waves.MeasureError("the run ends before the code can be read")
     return sum((wave[f"code{bit}"][index] > half) << bit for bit in range(6))
+
+
+def first_count(wave, t_enable, half):
+    """Frequency of vi over the 16 periods that end at the first code change, the count of code 32."""
+    time = wave["time"]
+    codes = sum((wave[f"code{bit}"] > half).astype(int) << bit for bit in range(6))
+    changed = np.nonzero((time > t_enable) & (codes != 32))[0]
+    if changed.size == 0:
+        raise waves.MeasureError("the code never leaves 32 after enable")
+    t_change = float(time[changed[0]])
+    part = waves.window(wave, t_enable, t_change)
+    edges = waves.crossings(part["time"], part["vi"], float(np.mean(part["vcm"])))
+    if edges.size < FIRST_COUNT_PERIODS + 1:
+        raise waves.MeasureError("fewer than 16 periods of vi before the first code change")
+    return FIRST_COUNT_PERIODS / float(edges[-1] - edges[-1 - FIRST_COUNT_PERIODS])
 
 
 def measure(wave, vdd):
@@ -35,7 +51,7 @@ def measure(wave, vdd):
         raise waves.MeasureError("done never rises after enable")
     code = code_at(wave, t_done + 2e-6, half)
     failed = int(wave["fail"][np.searchsorted(time, t_done + 2e-6)] > half)
-    figures += [("trim_code", code), ("trim_fail", failed)]
+    figures += [("trim_code", code), ("trim_fail", failed), ("f_first_count_khz", first_count(wave, t_enable, half) / 1e3)]
     if not failed and 1 <= code <= 62:
         figures.append(("trim_done_us", (t_done - t_enable) * 1e6))
     else:
@@ -58,6 +74,8 @@ def measure(wave, vdd):
         ("amp_mv", vi_amp[0] * 1e3),
         ("vq_amp_mv", vq_amp[0] * 1e3),
         ("thd_pct", waves.thd_percent(vi_amp)),
+        ("h2_mv", vi_amp[1] * 1e3),
+        ("h3_mv", vi_amp[2] * 1e3),
         ("idd_ua", float(np.mean(whole["idd"])) * 1e6),
     ]
 
