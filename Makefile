@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/imagquad_trim.sv
 
-.PHONY: all rtl netlists synth test unit logic-test signoff ci blocks mode-changes clean
+.PHONY: all rtl netlists synth test unit logic-test signoff ci blocks mode-changes crossings clean
 
 all: rtl netlists synth
 
@@ -61,9 +61,14 @@ BLOCK_BENCHES := vdta_dc vdta_ac bias_dac_dc ref_ladder comparator peak_detector
 blocks: all
 	@for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim signoff/imagquad.toml $$bench --corner $(CORNER) || exit 1; done
 
-# mode changes outside CI: short and long disables, recorded in doc/
+# mode changes outside CI: disables, a supply ramp and a large disturbance, recorded in doc/
 mode-changes: all
 	$(PYTHON) scripts/mode_changes.py doc/mode_changes.md
+
+# every block bench, the range deck and the system deck at the crossings, outside CI, written to doc/
+CROSSING_CORES ?= 8
+crossings: all
+	$(PYTHON) scripts/crossings.py doc/crossings.md $(BLOCK_BENCHES) range system -j $(CROSSING_CORES)
 
 clean:
 	rm -rf build
