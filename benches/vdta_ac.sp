@@ -14,9 +14,10 @@ rmid mid vcm 10
 vfin fin vcm dc 0 ac 0 sin(0 0.1 100k)
 rfin fin vif 1k
 
-* outputs held at vcm, the sources read the output currents
+* outputs held at vcm, the sources read the output currents. vi follows the gmF input,
+* as it does through the preset switch while run is high, because gmF's lead capacitor sits on vi.
 vqo vq vcm dc 0 ac 0 sin(0 0 100k)
-vio vi vcm dc 0 ac 0
+vio vi vcm dc 0 ac 0 sin(0 0.1 100k)
 
 * bias currents at code 26
 ibf vdd ibf {ib}
@@ -56,6 +57,7 @@ print gm_large_us h3_pct h2_pct phase_f_deg
 
 * gmS, driven from vq
 alter @vfin[sin] = [ 0 0 100k ]
+alter @vio[sin] = [ 0 0 100k ]
 alter @vqo[sin] = [ 0 0.1 100k ]
 echo running gmS transient
 tran 5n 20u 10u 5n
@@ -76,12 +78,14 @@ print gms_large_us h3s_pct h2s_pct phase_s_deg
 * small-signal phase and node capacitance at 100 kHz
 alter @vqo[sin] = [ 0 0 100k ]
 alter vfin ac = 1
+alter vio ac = 1
 echo running gmF ac
 ac lin 1 100k 100k
 let phase_ac_deg = 180 / pi * cph(i(vqo))
 let cin_vif_ff = 1e15 * imag(-i(vfin)) / w
 print phase_ac_deg cin_vif_ff
 alter vfin ac = 0
+alter vio ac = 0
 alter vqo ac = 1
 echo running vq ac
 ac lin 1 100k 100k

@@ -41,8 +41,8 @@ xf_snda f_neg_down ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=1 ad=1.16
 xf_sndb f_neg_down ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
 
 * gmF series pair 1
-xf_dt1a f_top1 f_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit, large for matching
-xf_dt1b f_top1 f_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit, large for matching
+xf_dt1a f_top1 f_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ mirror unit, large for matching
+xf_dt1b f_top1 f_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ mirror unit, large for matching
 xf_n1a f_top1 f_pos_up f_mid1 f_mid1 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair unit, large for matching
 xf_n1b f_top1 f_pos_up f_mid1 f_mid1 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair unit, large for matching
 xf_n1c f_top1 f_pos_up f_mid1 f_mid1 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair unit, large for matching
@@ -52,12 +52,12 @@ xf_p1a f_bot1 f_neg_down f_deg1 f_deg1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 
 xf_p1b f_bot1 f_neg_down f_deg1 f_deg1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair unit, large for matching
 xf_p1c f_bot1 f_neg_down f_deg1 f_deg1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair unit, large for matching
 xf_p1d f_bot1 f_neg_down f_deg1 f_deg1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair unit, large for matching
-xf_db1a f_bot1 f_bot1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ dummy of the bottom diode of pair 2
-xf_db1b f_bot1 f_bot1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ dummy of the bottom diode of pair 2
+xf_db1a f_bot1 f_bot1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy of the bottom diode of pair 2
+xf_db1b f_bot1 f_bot1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy of the bottom diode of pair 2
 
 * gmF series pair 2
-xf_dt2a f_top2 f_top2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ dummy of the top diode of pair 1
-xf_dt2b f_top2 f_top2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ dummy of the top diode of pair 1
+xf_dt2a f_top2 f_top2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ dummy of the top diode of pair 1
+xf_dt2b f_top2 f_top2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ dummy of the top diode of pair 1
 xf_n2a f_top2 f_neg_up f_mid2 f_mid2 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair unit, large for matching
 xf_n2b f_top2 f_neg_up f_mid2 f_mid2 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair unit, large for matching
 xf_n2c f_top2 f_neg_up f_mid2 f_mid2 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair unit, large for matching
@@ -67,20 +67,20 @@ xf_p2a f_bot2 f_pos_down f_deg2 f_deg2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 
 xf_p2b f_bot2 f_pos_down f_deg2 f_deg2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair unit, large for matching
 xf_p2c f_bot2 f_pos_down f_deg2 f_deg2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair unit, large for matching
 xf_p2d f_bot2 f_pos_down f_deg2 f_deg2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair unit, large for matching
-xf_db2a f_bot2 f_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ mirror unit, large for matching
-xf_db2b f_bot2 f_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ mirror unit, large for matching
+xf_db2a f_bot2 f_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, large for matching
+xf_db2b f_bot2 f_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, large for matching
 
 * gmF output
-xf_osa f_src f_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit, output gain two
-xf_osb f_src f_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit, output gain two
-xf_osc f_src f_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit, output gain two
-xf_osd f_src f_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit, output gain two
+xf_osa f_src f_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ mirror unit, output gain two
+xf_osb f_src f_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ mirror unit, output gain two
+xf_osc f_src f_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ mirror unit, output gain two
+xf_osd f_src f_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ mirror unit, output gain two
 xf_oc vq vcp f_src f_src sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 xf_nc vq vcn f_sink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-xf_nsa f_sink f_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ mirror unit, output gain two
-xf_nsb f_sink f_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ mirror unit, output gain two
-xf_nsc f_sink f_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ mirror unit, output gain two
-xf_nsd f_sink f_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ mirror unit, output gain two
+xf_nsa f_sink f_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, output gain two
+xf_nsb f_sink f_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, output gain two
+xf_nsc f_sink f_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, output gain two
+xf_nsd f_sink f_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, output gain two
 
 * gmF off state
 xf_off_ibf ibf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
@@ -130,8 +130,8 @@ xs_snda s_neg_down ibs vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=1 ad=1.16
 xs_sndb s_neg_down ibs vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
 
 * gmS series pair 1
-xs_dt1a s_top1 s_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit, large for matching
-xs_dt1b s_top1 s_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit, large for matching
+xs_dt1a s_top1 s_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ mirror unit, large for matching
+xs_dt1b s_top1 s_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ mirror unit, large for matching
 xs_n1a s_top1 s_pos_up s_mid1 s_mid1 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair unit, large for matching
 xs_n1b s_top1 s_pos_up s_mid1 s_mid1 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair unit, large for matching
 xs_n1c s_top1 s_pos_up s_mid1 s_mid1 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair unit, large for matching
@@ -141,12 +141,12 @@ xs_p1a s_bot1 s_neg_down s_deg1 s_deg1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 
 xs_p1b s_bot1 s_neg_down s_deg1 s_deg1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair unit, large for matching
 xs_p1c s_bot1 s_neg_down s_deg1 s_deg1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair unit, large for matching
 xs_p1d s_bot1 s_neg_down s_deg1 s_deg1 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair unit, large for matching
-xs_db1a s_bot1 s_bot1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ dummy of the bottom diode of pair 2
-xs_db1b s_bot1 s_bot1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ dummy of the bottom diode of pair 2
+xs_db1a s_bot1 s_bot1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy of the bottom diode of pair 2
+xs_db1b s_bot1 s_bot1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dummy of the bottom diode of pair 2
 
 * gmS series pair 2
-xs_dt2a s_top2 s_top2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ dummy of the top diode of pair 1
-xs_dt2b s_top2 s_top2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ dummy of the top diode of pair 1
+xs_dt2a s_top2 s_top2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ dummy of the top diode of pair 1
+xs_dt2b s_top2 s_top2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ dummy of the top diode of pair 1
 xs_n2a s_top2 s_neg_up s_mid2 s_mid2 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair unit, large for matching
 xs_n2b s_top2 s_neg_up s_mid2 s_mid2 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair unit, large for matching
 xs_n2c s_top2 s_neg_up s_mid2 s_mid2 sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair unit, large for matching
@@ -156,20 +156,20 @@ xs_p2a s_bot2 s_pos_down s_deg2 s_deg2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 
 xs_p2b s_bot2 s_pos_down s_deg2 s_deg2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair unit, large for matching
 xs_p2c s_bot2 s_pos_down s_deg2 s_deg2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair unit, large for matching
 xs_p2d s_bot2 s_pos_down s_deg2 s_deg2 sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair unit, large for matching
-xs_db2a s_bot2 s_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ mirror unit, large for matching
-xs_db2b s_bot2 s_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ mirror unit, large for matching
+xs_db2a s_bot2 s_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, large for matching
+xs_db2b s_bot2 s_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, large for matching
 
 * gmS output
-xs_osa s_src s_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit, output gain two
-xs_osb s_src s_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit, output gain two
-xs_osc s_src s_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit, output gain two
-xs_osd s_src s_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit, output gain two
+xs_osa s_src s_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ mirror unit, output gain two
+xs_osb s_src s_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ mirror unit, output gain two
+xs_osc s_src s_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ mirror unit, output gain two
+xs_osd s_src s_top1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ mirror unit, output gain two
 xs_oc vi vcp s_src s_src sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 xs_nc vi vcn s_sink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-xs_nsa s_sink s_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ mirror unit, output gain two
-xs_nsb s_sink s_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ mirror unit, output gain two
-xs_nsc s_sink s_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ mirror unit, output gain two
-xs_nsd s_sink s_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ mirror unit, output gain two
+xs_nsa s_sink s_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, output gain two
+xs_nsb s_sink s_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, output gain two
+xs_nsc s_sink s_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, output gain two
+xs_nsd s_sink s_bot2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, output gain two
 
 * gmS off state
 xs_off_ibs ibs en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
@@ -185,22 +185,23 @@ xs_off_top2 s_top2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 
 * cascode bias
 xbcp_src vcp ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
-xbcp_bot bcp_mid bcp_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2.8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+xbcp_bot bcp_mid bcp_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ mirror unit
 xbcp_top vcp vcp bcp_mid bcp_mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the cascode
 xbcn_src vcn f_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source unit
 xbcn_top vcn vcn bcn_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the cascode
-xbcn_bot bcn_mid bcn_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=4 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ mirror unit
+xbcn_bot bcn_mid bcn_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit
 xbcp_off vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xbcn_off vcn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 
 * phase leads
-* The large mirrors add about 3 degrees of lag to each transconductor. These capacitors
-* take it back to the lags of the smaller first cut (0.3 and 0.9 degrees at tt), because
-* the amplitude loop's preset assumes that excess phase.
-xcca vif vq sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 $ cancels the lag of gmF's mirror and follower poles
-xccb vif vq sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 $ cancels the lag of gmF's mirror and follower poles
-xcsa s_top1 vq sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2 $ half of gmS's lead into each output mirror, so no second harmonic
-xcsb s_bot2 vq sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2 $ half of gmS's lead into each output mirror, so no second harmonic
+* The larger mirrors and pair units add about 3 degrees of lag to each transconductor.
+* xcc moves gmF's lag onto gmS, so that vq stays in quadrature, and xcs takes back what
+* the loop gained, so that the loop's excess phase stays at about 2.2 degrees at tt, as
+* in the smaller first cut, because the amplitude loop's preset assumes that excess phase.
+xcca vi vq sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 $ cancels the lag of gmF's mirror and follower poles
+xccb vi vq sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 $ cancels the lag of gmF's mirror and follower poles
+xcsa s_top1 vq sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ half of gmS's lead into each output mirror, so no second harmonic
+xcsb s_bot2 vq sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ half of gmS's lead into each output mirror, so no second harmonic
 
 * wire estimates
 cw1 f_pos_up vss 2f
