@@ -3,7 +3,7 @@
 .include ../spice/vdta.spice
 
 .param vdd=1.8
-.param ib=1.178u
+.param ib=1.265u
 
 * supply and common mode
 vdd vdd 0 {vdd}

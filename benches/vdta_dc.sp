@@ -3,7 +3,7 @@
 .include ../spice/vdta.spice
 
 .param vdd=1.8
-.param ib=1.178u
+.param ib=1.265u
 
 * supply and common mode
 vdd vdd 0 {vdd}
@@ -34,8 +34,8 @@ set num_threads=1
 save i(vqo) i(vio) i(vdd)
 
 * code 0
-alter ibf dc = 0.805u
-alter ibs dc = 0.805u
+alter ibf dc = 0.843u
+alter ibs dc = 0.843u
 echo running gmF and gmS at code 0
 dc vfin -0.15 0.15 0.001
 let gm = (i(vqo)[151] - i(vqo)[149]) / 0.002
@@ -43,8 +43,8 @@ dc vqo -0.15 0.15 0.001
 let gm = -(i(vio)[151] - i(vio)[149]) / 0.002
 
 * code 26
-alter ibf dc = 1.178u
-alter ibs dc = 1.178u
+alter ibf dc = 1.265u
+alter ibs dc = 1.265u
 echo running gmF and gmS at code 26
 dc vfin -0.15 0.15 0.001
 let gm = (i(vqo)[151] - i(vqo)[149]) / 0.002
@@ -57,8 +57,8 @@ let offset = i(vio)[150]
 let rout = -0.02 / (i(vqo)[160] - i(vqo)[140])
 
 * code 63
-alter ibf dc = 1.710u
-alter ibs dc = 1.710u
+alter ibf dc = 1.865u
+alter ibs dc = 1.865u
 echo running gmF and gmS at code 63
 dc vfin -0.15 0.15 0.001
 let gm = (i(vqo)[151] - i(vqo)[149]) / 0.002
@@ -66,8 +66,8 @@ dc vqo -0.15 0.15 0.001
 let gm = -(i(vio)[151] - i(vio)[149]) / 0.002
 
 * output resistance at vi, code 26
-alter ibf dc = 1.178u
-alter ibs dc = 1.178u
+alter ibf dc = 1.265u
+alter ibs dc = 1.265u
 echo running vi output resistance
 dc vio -0.01 0.01 0.01
 let rout = -0.02 / (i(vio)[2] - i(vio)[0])
@@ -88,8 +88,8 @@ let gm26_us = dc3.gm * 1e6
 let gms26_us = dc4.gm * 1e6
 let gm63_us = dc5.gm * 1e6
 let gms63_us = dc6.gm * 1e6
-let n_gm = ln(gm63_us / gm0_us) / ln(1.859 / 0.875)
-let n_gms = ln(gms63_us / gms0_us) / ln(1.859 / 0.875)
+let n_gm = ln(gm63_us / gm0_us) / ln(1.865 / 0.843)
+let n_gms = ln(gms63_us / gms0_us) / ln(1.865 / 0.843)
 let expand_pct = 100 * (dc3.chord / dc3.gm - 1)
 let offset_f_na = dc3.offset * 1e9
 let offset_s_na = dc4.offset * 1e9

@@ -4,9 +4,9 @@
 import pathlib
 import sys
 
-BASE_UNITS = 56
+BASE_UNITS = 52
 BITS = 6
-REFERENCE_UNITS = 35
+REFERENCE_UNITS = 31
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -21,8 +21,8 @@ def mos(name, drain, gate, source, bulk, model, width, length, fingers=1):
 
 def sink(name, drain):
     """One n unit: a wide top device over a long bottom device, both on iref."""
-    return [mos(f"x{name}t", drain, "iref", f"m{name}", "vss", NFET, 8, 1),
-            mos(f"x{name}b", f"m{name}", "iref", "vss", "vss", NFET, 2, 4)]
+    return [mos(f"x{name}t", drain, "iref", f"m{name}", "vss", NFET, 16, 2),
+            mos(f"x{name}b", f"m{name}", "iref", "vss", "vss", NFET, 4, 8)]
 
 
 def unit_group(name, drain, cascode_gate, output, count):
@@ -55,6 +55,7 @@ def netlist():
     lines += ["* Input diode",
               "* Every n unit is a self-cascode pair. The wide top device holds the long bottom",
               "* device near 70 mV, so the sinks copy iref closely while their drains move with vdd.",
+              "* The units are four times the area of the bias generator's, because their match sets the frequency.",
               "* eight units at 125 nA keep iref near 0.6 V"]
     for unit in range(1, 9):
         lines += sink(f"nref{unit}", "iref")
