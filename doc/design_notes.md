@@ -47,3 +47,47 @@ Figures here are from the amp_step bench (code 32, schematic), run alone with `s
 - Taking the kick from the first two cycles after it, extended back to the kick's instant, read 67.5 degrees in that run. The peak detector samples once a period, so the envelope holds for about the first cycle after the kick, and that extension overstated the kick. The bench takes the first whole cycle after the kick, which can only read the margin low.
 - With the kick 440 us after `run`, slow read 40.1 degrees, but the envelope was still creeping up by about 1% in 100 us when the kick came, and the settled value taken before the kick was wrong. The kick now comes 940 us after `run`, and the measurement fails if the envelope drifts by more than 0.5% over the 200 us before the kick. At slow it still creeps by about 0.2% in that span (tt and fast wander by 0.1 to 0.2%), so the straight line fitted over that span is carried on as the settled value through the recovery. With 12.3 pF of integrating capacitor this read 62.5 degrees at tt, 48.3 at slow and 65.4 at fast: slow missed the project's row of 50 degrees. The agc_ota AC bench gave 58.1 degrees at slow; it leaves out the peak detector's sampling.
 - Fix: the integrating capacitor went from 12.3 pF (78 by 78 um) to about 19 pF (97 by 97 um), which moves the zero from 0.99 to 0.64 kHz at tt, under a quarter of the 2.64 kHz crossover, while the proportional path keeps the crossover where it was. The amp_step bench then read 70.5 degrees at tt, 67.5 at slow and 68.0 at fast, and the AC bench 66.1 degrees at tt. Seven units in place of five in the proportional pair, tried at tt with the earlier bench, read 58.0 degrees against 59.6, and was not taken.
+
+## VDTA matching and the trim window
+The untrimmed frequency spread by about 5 to 6% (one sigma) with mismatch. The range bench at slow over the ten fixed-seed samples gave a mean `f_code32_khz` of 87.83 kHz and a sigma of 3.26 kHz (3.7%) before the changes below. To find its sources, each device's threshold was offset by 1 mV through a source in series with its gate, and the change of sqrt(gmF gmS) (or of `ibf` and `ibs`, read by `.sens`) was weighted with the kit's threshold mismatch (5.5 mV um for nfet_01v8_lvt, 10.9 mV um for pfet_01v8_lvt, 3.4 and 5.9 mV um for the standard devices) over the square root of each device's area. This was run at ss, 1.62 V, 0 C with high R and C, code 32, in short decks in the build folder.
+
+| Source (one sigma of the frequency) | Before | After |
+|---|---|---|
+| VDTA output mirrors (top and bottom) | 2.4% | 1.3% |
+| VDTA pmos bias diode and its reference | 1.9% | 0.3% |
+| VDTA level shifters and their bias | 2.0% | 0.5% |
+| VDTA pair units | 1.1% | 0.5% |
+| VDTA, all devices | 3.8% | 1.5% |
+| bias_gen, the p mirror that gives `idac` | 3.0% | 0.4% |
+| bias_gen, input diode and sinks | 1.2% | 0.95% |
+| bias_dac, sinks, reference and arrays | 1.3% | 0.8% |
+| Bias chain, all devices | 3.5% | 1.3% |
+
+The largest terms were the current ratios of mirrors in weak inversion, where a threshold offset moves the current by 1/(n UT), about 3% per mV. The loop of level shifters and pair units set the pair current directly as the review expected, but the output mirrors, the pmos bias diode of the shifters and the bias generator's 4 by 2 um mirror to `idac` moved it as much or more.
+
+- Every matching device of the VDTA was made about four times larger with its W/L kept. At slow with the full 100 mV swing this left the n pair units only 34 mV above saturation, because pfet_01v8_lvt at L = 2 um has a 25 mV higher threshold than at 1 um and the p shifters lifted the n gates by that. Wider p shifters (32 by 4 um) and longer n shifters (3 by 18 um) move both pair gates down by about 20 mV and give 61 mV at code 63 of the old window and 50 mV at code 63 of the new one (ss, 1.62 V, 0 C, high R and C, 1.865 uA).
+- n rose from 0.76 to 0.84 and the third harmonic from 1.0 to 1.2% (vdta_dc and vdta_ac, tt), because the larger pair units ran at a lower inversion level. The degeneration resistors went from l = 12 to l = 30, which gives n = 0.75 and 0.77% at tt.
+- The larger mirrors and pair units added about 3 degrees of lag to each transconductor (vdta_ac, tt: -3.3 and -4.0 degrees). The lag of a weak-inversion mirror node grows with its area, and its mismatch falls only with the square root, so the mirrors were sized as a compromise and the rest is cancelled. A capacitor from `vq` into one output mirror of gmS gave it a lead, but its second harmonic rose from 0.02% to 1.05%, because the injected current drew the mirror diode near cut-off at the low end of the pair current. Splitting it between the top mirror of pair 1 and the bottom mirror of pair 2 gives 0.08%.
+- gmF's lead capacitor had sat on `vif`, behind the preset switch. At 2.2 pF, the switch's resistance (under 10 kOhm) would add about 0.8 degree of lag at slow, and the 100 mV step of `vif` when `run` rises would put a 10 mV charge step on `vq`. It now sits on `vi`, and vdta_ac drives `vi` with gmF's input, as the preset switch does while `run` is high.
+- A capacitor between `vi` and `vq` moves gmF's lag onto gmS and leaves the loop's excess phase unchanged. It sets the quadrature, and the lead into gmS's mirrors sets the excess phase, which the amplitude loop's preset assumes. Both leads keep vdta_ac at -0.25 and -1.95 degrees at tt, a loop excess phase of 2.2 degrees, the same as the first cut once its lead capacitor's share on `vi` is counted. With the largest mirrors tried (32 by 2.8 um on top), the leads had to cancel 12 degrees and the excess phase ran from 1.0 degree at slow to 3.7 degrees at fast, because the MIM leads follow the cap corner and the mirror lags do not. With the mirrors now used it runs from 1.55 to 3.1 degrees, against 2.2 at every corner before.
+- Self-cascode sinks of four times the area, tried in bias_gen, did not copy the smaller units: the other outputs fell to 0.70 uA (bias_dac_dc, tt), and `idac` rose by 41% when only its sinks grew. Every n group of bias_gen now has twice as many units of the first shape at half the current, and the other outputs stay at 1.00 uA.
+- With the n pair units' bodies at `vss`, gm fell from 13.2 to 4.5 uS at slow, because their sources sit near 0.8 V. With the n shifters' bodies at `vss`, gm rose to 19.3 uS and the shifters' gain fell to about 0.8, so the two pairs of each transconductor would see unequal drives. Both keep their isolated wells.
+
+With these changes the range bench at slow over the ten fixed-seed samples gives a mean `f_code32_khz` of 88.30 kHz and a sigma of 1.88 kHz (2.1%), against 3.7% before. The share estimates above add to 2.0%.
+
+### Trim window
+The larger VDTA, its lead capacitors and the degeneration moved the window, and the range had no room for the mismatch spread. The DAC's base went from 56 to 52 units, which raises the largest current step to 1/52 (1.92% in bias_dac_dc) and so the largest frequency step to 1.44% at tt and 1.46% at slow with n from vdta_dc. The DAC's reference went from 35 to 31 units, which puts 100 kHz between codes 25 and 26 at tt (range bench, tt: 74.74, 105.80 and 130.28 kHz at codes 0, 32 and 63). The range bench gives, on the schematic and without mismatch:
+
+| Crossing | Code 0 (kHz) | Code 32 (kHz) | Code 63 (kHz) |
+|---|---|---|---|
+| tt | 74.74 | 105.80 | 130.28 |
+| slow (ss, 1.62 V, 0 C, high R and C) | 61.86 | 88.40 | 109.57 |
+| slow_hot_low (ss, 1.62 V, 70 C, high R and C) | 60.04 | 85.34 | 105.44 |
+| fast_hot_low (ff, 1.62 V, 70 C, low R and C) | 81.35 | 116.03 | 141.64 |
+| fast_cold_high (ff, 1.98 V, 0 C, low R and C) | 95.42 | 134.36 | 164.04 |
+| ss_lowrc_cold (ss, 1.62 V, 0 C, low R and C) | 83.41 | 123.65 | 145.21 |
+| ss_lowrc_hot (ss, 1.62 V, 70 C, low R and C) | 80.72 | 118.83 | 143.86 |
+| ff_highrc_cold (ff, 1.98 V, 0 C, high R and C) | 69.40 | 96.44 | 117.58 |
+| ff_highrc_hot (ff, 1.98 V, 70 C, high R and C) | 63.92 | 89.40 | 109.29 |
+
+Three sigma of the spread (6.4% with the slow sigma) would need code 0 under 92.1 kHz and code 63 over 108.5 kHz at every crossing. Two crossings fall short: code 0 at fast_cold_high is 95.42 kHz, 2.7% under 98 kHz (1.3 sigma), and code 63 at slow_hot_low is 105.44 kHz, 3.4% over 102 kHz (1.6 sigma). The window was centred between these two. Holding three sigma at both would need a range about 6% wider, which a 6-bit DAC with steps under 1.5% cannot give at n near 0.75.
