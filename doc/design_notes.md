@@ -76,7 +76,7 @@ The largest terms were the current ratios of mirrors in weak inversion, where a 
 With these changes the range bench at slow over the ten fixed-seed samples gives a mean `f_code32_khz` of 88.30 kHz and a sigma of 1.88 kHz (2.1%), against 3.7% before. The share estimates above add to 2.0%.
 
 ### Trim window
-The larger VDTA, its lead capacitors and the degeneration moved the window, and the range had no room for the mismatch spread. The DAC's base went from 56 to 52 units, which raises the largest current step to 1/52 (1.92% in bias_dac_dc) and so the largest frequency step to 1.44% at tt and 1.46% at slow with n from vdta_dc. The DAC's reference went from 35 to 31 units, which puts 100 kHz between codes 25 and 26 at tt (range bench, tt: 74.74, 105.80 and 130.28 kHz at codes 0, 32 and 63). The range bench gives, on the schematic and without mismatch:
+The larger VDTA, its lead capacitors and the degeneration moved the window, and the range had no room for the mismatch spread. The DAC's base went from 56 to 52 units, which raises the largest current step to 1/52 (1.92% in bias_dac_dc) and so the largest frequency step to 1.42% at tt and fast and 1.44% at slow with n from vdta_dc (0.738, 0.738 and 0.750 over the new code 0 to 63 currents). The DAC's reference went from 35 to 31 units, which puts 100 kHz between codes 25 and 26 at tt (range bench, tt: 74.74, 105.80 and 130.28 kHz at codes 0, 32 and 63). The range bench gives, on the schematic and without mismatch:
 
 | Crossing | Code 0 (kHz) | Code 32 (kHz) | Code 63 (kHz) |
 |---|---|---|---|
@@ -91,3 +91,17 @@ The larger VDTA, its lead capacitors and the degeneration moved the window, and 
 | ff_highrc_hot (ff, 1.98 V, 70 C, high R and C) | 63.92 | 89.40 | 109.29 |
 
 Three sigma of the spread (6.4% with the slow sigma) would need code 0 under 92.1 kHz and code 63 over 108.5 kHz at every crossing. Two crossings fall short: code 0 at fast_cold_high is 95.42 kHz, 2.7% under 98 kHz (1.3 sigma), and code 63 at slow_hot_low is 105.44 kHz, 3.4% over 102 kHz (1.6 sigma). The window was centred between these two. Holding three sigma at both would need a range about 6% wider, which a 6-bit DAC with steps under 1.5% cannot give at n near 0.75.
+
+The VDTA at the new DAC currents (0.843, 1.265 and 1.865 uA at codes 0, 26 and 63) gives:
+
+| Figure | tt | slow | fast | Bench |
+|---|---|---|---|---|
+| gm at codes 0, 26 and 63 (uS) | 10.71, 14.62, 19.24 | 10.05, 13.79, 18.24 | 10.93, 14.92, 19.63 | vdta_dc |
+| n | 0.738 | 0.750 | 0.738 | vdta_dc |
+| Lag of gmF and gmS at 100 kHz (deg) | 0.22, 1.80 | -0.23, 1.64 | 0.71, 2.17 | vdta_ac |
+| Third harmonic of gmF and gmS at 100 mV (%) | 0.69, 0.80 | 0.72, 0.89 | 0.34, 0.42 | vdta_ac |
+| Second harmonic of gmF and gmS at 100 mV (%) | 0.05, 0.24 | 0.03, 0.10 | 0.89, 1.14 | vdta_ac |
+| Supply current at code 26 (uA) | 9.79 | 9.28 | 10.32 | vdta_dc |
+| Supply current with en low (nA) | 3.8 | 3.3 | 22.1 | vdta_dc |
+
+A negative lag is a lead. The n pair units have 50 mV of headroom at code 63 at slow with the full swing, the least of any device.
