@@ -7,8 +7,8 @@
 .param vdd=1.8
 .param amp=0.1
 .param f0=100k
-.param rsrc=10k
 .param ccore=20p
+.csparam vdd_v={vdd}
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
@@ -30,13 +30,28 @@ vrun_in run_in 0 pwl(0 0 3u 0 3.1u {vdd})
 xben en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbrun run_in 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 
-* vi = vcm + amp cos, vq = vcm + amp sin, each into the core's capacitance
-vsi vis 0 sin({vdd/2} {amp} {f0} 0 0 90)
-vsq vqs 0 sin({vdd/2} {amp} {f0} 0 0 0)
-rsi vis vi {rsrc}
-rsq vqs vq {rsrc}
+* vi = vcm + amp cos and vq = vcm + amp sin as the oscillator makes them: a current C dv/dt
+* into the core's capacitance, with 1 MOhm to mid-rail for DC and its share of the current.
+* vir is the same drive as vi with nothing on it.
+.param iac={ccore*amp*2*3.14159265*f0}
+.param ires={amp/1meg}
+vmid mid 0 {vdd/2}
+ici 0 vi sin(0 {iac} {f0} 0 0 180)
+iri 0 vi sin(0 {ires} {f0} 0 0 90)
+rdi vi mid 1meg
 ci vi 0 {ccore}
+icr 0 vir sin(0 {iac} {f0} 0 0 180)
+irr 0 vir sin(0 {ires} {f0} 0 0 90)
+rdr vir mid 1meg
+cr vir 0 {ccore}
+icq 0 vq sin(0 {iac} {f0} 0 0 90)
+irq 0 vq sin(0 {ires} {f0} 0 0 0)
+rdq vq mid 1meg
 cq vq 0 {ccore}
+.ic v(vi)={vdd/2+amp} v(vir)={vdd/2+amp} v(vq)={vdd/2}
+
+* vi against its undisturbed copy
+edvi dvi 0 vi vir 1
 
 xdut vddd 0 vi vq vcm vamp ibp en run vpk peak_detector
 
@@ -46,7 +61,7 @@ cvc vctrl 0 1p
 
 .control
 set num_threads=1
-save v(vi) v(vq) v(vcm) v(vpk) i(vddd)
+save v(vi) v(vq) v(vcm) v(vpk) v(dvi) v(xdut.p1b) i(vddd)
 tran 2n 100u 0 2n
 echo "step: transient done"
 
@@ -60,5 +75,15 @@ let vpk_mv = (vpk_avg - vcm_avg) * 1000
 let err_mv = vpk_mv - peak_mv
 let idd_ua = -idd_avg * 1e6
 print vpk_mv peak_mv err_mv idd_ua
+
+* step of vi as the track switch closes, against the undisturbed copy
+let half = vdd_v / 2
+meas tran t_close when v(xdut.p1b)=$&half fall=1 td=80u
+let t_before = t_close - 30n
+let t_after = t_close + 60n
+meas tran d_before find v(dvi) at=$&t_before
+meas tran d_after find v(dvi) at=$&t_after
+let vi_step_mv = (d_after - d_before) * 1000
+print vi_step_mv
 .endc
 .end
