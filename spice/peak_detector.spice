@@ -80,7 +80,7 @@ xd2p p2d p2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2
 * The track switches are p-type alone, because both stages sit near vamp when they open.
 xs1 vi p1b h1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt conducts near vamp at slow
 xs1d h1 p1d h1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy
-xch1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, 1% of the core
+xch1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 300 fF, 1.5% of the core
 cwh1 h1 vss 3f
 
 * stage 2, vpk, takes the sample during p2
@@ -88,7 +88,7 @@ xs2 h1 p2b vpk vdd sky130_fd_pr__pfet_01v8_lvt w=0.88 l=0.35 nf=1 ad=0.2552 as=0
 xs2d vpk p2d vpk vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy
 * a dummy on the stage 1 side too, else closing the switch pulls both stages down
 xs2e h1 p2d h1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.46 l=0.35 nf=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 $ with xs2d, the width of xs2
-xch2 vpk vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 60 fF plus the agc_ota gates, so a sample moves vpk three quarters of the way
+xch2 vpk vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 60 fF plus 100 fF of agc_ota gates, so a sample moves vpk two thirds of the way
 cwvpk vpk vss 3f
 
 * hold both stages at vamp while run is low
