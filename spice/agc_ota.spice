@@ -46,8 +46,13 @@ xmit2 si nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58
 xmit3 si nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xmi1 ia vpk si vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 32 um2, about 1 mV of offset against 90 fF on vpk
 xmi2 vctrl vamp si vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmi1
-xml1 ia ia vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ large and long, its mismatch and output conductance add to the offset
-xml2 vctrl ia vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xml1
+xml1 ia ia sl vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ large and long, its mismatch and output conductance add to the offset
+xml2 vctrl ia sl vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xml1
+xmlen sl enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few mV at 10 nA
+* ia sits low while disabled. The mirror's 1 pF of gate then charges within a microsecond of
+* enable and settles in the preset; left floating high, it slewed down at 5 nA for over 100 us
+* and the integrator pulled vctrl down by 30 mV when run rose.
+xmiaoff ia enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down only
 xmnboff nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down only
 
 * proportional transconductor into a diode, gain near 2
@@ -136,6 +141,7 @@ cwsi si vss 2f
 cwsp sp vss 2f
 cwia ia vss 2f
 cwnb nb vss 2f
+cwsl sl vss 2f
 cwpa pa vss 2f
 cwc0 vc0 vss 5f
 cwvbr vbr vss 3f

@@ -34,8 +34,8 @@ xrd4 rd3 rd4 vss sky130_fd_pr__res_high_po_0p35 l=170
 xrd5 rd4 sb vss sky130_fd_pr__res_high_po_0p35 l=170
 
 * mirror the vi side back onto vi for positive feedback
-xmna da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for output resistance at vi
-xmnb vi da vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmna
+xmna da da vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance at vi
+xmnb vi da vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmna
 xmnoff da enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down only
 
 * wire estimates
