@@ -37,8 +37,14 @@ xi1n c o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218
 xi1p c o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n width
 
 * hold timer: x falls about 0.4 us after c rises
-* A 125 nA unit discharges x, and c recharges it at once when vq falls below vcm.
-xtp x c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast reset
+* A 125 nA unit discharges x, and a 62 nA source recharges it after c falls. The slow recharge
+* keeps a chatter of c as vq falls through vcm (at vi's negative peak) from opening a hold window
+* there, which would take vi's negative peak as the sample.
+xrn pr ibp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 125 nA
+xrd1 pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units
+xrd2 pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+xrs xr pr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 62 nA
+xtp x c xr vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch of the source
 xtn x c tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch of the sink
 xts tn ibp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 125 nA
 xcx x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 55 fF, 0.4 us to mid-rail
@@ -101,4 +107,5 @@ cwcd cd vss 2f
 cwo1 o1 vss 2f
 cwo2 o2 vss 2f
 cwwb wb vss 1f
+cwpr pr vss 2f
 .ends peak_detector
