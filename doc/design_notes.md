@@ -47,3 +47,16 @@ Figures here are from the amp_step bench (code 32, schematic), run alone with `s
 - Taking the kick from the first two cycles after it, extended back to the kick's instant, read 67.5 degrees in that run. The peak detector samples once a period, so the envelope holds for about the first cycle after the kick, and that extension overstated the kick. The bench takes the first whole cycle after the kick, which can only read the margin low.
 - With the kick 440 us after `run`, slow read 40.1 degrees, but the envelope was still creeping up by about 1% in 100 us when the kick came, and the settled value taken before the kick was wrong. The kick now comes 940 us after `run`, and the measurement fails if the envelope drifts by more than 0.5% over the 200 us before the kick. At slow it still creeps by about 0.2% in that span (tt and fast wander by 0.1 to 0.2%), so the straight line fitted over that span is carried on as the settled value through the recovery. With 12.3 pF of integrating capacitor this read 62.5 degrees at tt, 48.3 at slow and 65.4 at fast: slow missed the project's row of 50 degrees. The agc_ota AC bench gave 58.1 degrees at slow; it leaves out the peak detector's sampling.
 - Fix: the integrating capacitor went from 12.3 pF (78 by 78 um) to about 19 pF (97 by 97 um), which moves the zero from 0.99 to 0.64 kHz at tt, under a quarter of the 2.64 kHz crossover, while the proportional path keeps the crossover where it was. The amp_step bench then read 70.5 degrees at tt, 67.5 at slow and 68.0 at fast, and the AC bench 66.1 degrees at tt. Seven units in place of five in the proportional pair, tried at tt with the earlier bench, read 58.0 degrees against 59.6, and was not taken.
+
+## Amplitude loop: detector kick, offset and preset
+Figures here are from the peak_detector, agc_ota_ac and loss_excess_dc benches (schematic, `signoff sim` at the corner named), from DC decks of the agc_ota and of the loss and excess pairs with mismatch at slow (ten seeds, outside the configuration), and from copies of the system deck cut to 0.075 to 0.6 ms with `vctrl` saved.
+
+- The detector's first stage held the last positive peak and its track switch closed onto `vi` at `vi`'s negative peak, so 200 fF charged to the positive peak stepped `vi` by about 2 mV once a period, and the second harmonic set the THD. The detector bench drove `vi` through 10 kOhm, which absorbed the step. The bench now drives `vi` and `vq` as the oscillator does, with a sine current into 20 pF and 1 MOhm for DC, and compares `vi` with an undisturbed copy: the step at the switch's closing read 2.04 mV at tt, 2.21 mV at slow and 1.77 mV at fast. A first version of that drive left `vq` on its 10 kOhm source, which delayed `vq` by 7 degrees and read `err_mv` 3.8 mV low; both nodes are now driven alike.
+- Fix: the first stage tracks `vi` all the time except a hold of about 0.5 us that starts when `vq` crosses `vcm` (at `vi`'s peak). A 125 nA unit discharging about 55 fF times the hold, and the second stage takes the sample inside it. `vi` has then moved by only a few millivolts when the switch closes again, and the step read 0.07 to 0.12 mV at the three corners, with `err_mv` within 0.2 mV. The final detector reads `err_mv` 0.29, -0.09 and 0.43 mV and a step of 0.12, 0.16 and 0.09 mV at tt, slow and fast.
+- The amplitude sat 5.5% high at tt because the integrating OTA had 5.9 mV of systematic offset: its input pair and plain mirror saw drain voltages 0.4 V apart (the mirror diode near 0.41 V, `vctrl` near 0.82 V). Under mismatch at slow the offset spread over about -4 to +9 mV, mostly from the lvt p input pair, whose threshold mismatch at 64 um2 read twice that of a standard n or p device. A cascoded p-pair version cut the systematic part but not the spread, and a standard p pair collapsed its tail at slow (the tail node reached vdd). The OTA now has an n pair (8 by 4 um) on a long p mirror (8 by 8 um), with a tail of three quarters of a unit so that its gm stays near the old one. The DC deck reads -1.0 mV at tt and 1.1 mV at slow, and 0.1 to 3.9 mV over the ten seeds at slow. The agc_ota AC bench then read a crossover of 3.28 kHz, a zero of 0.49 kHz and 68.5 degrees at tt (2.64 kHz, 0.64 kHz and 66.1 degrees before), because the old offset had also unbalanced the proportional path's diode and lowered its gain. A 16 by 4 um pair put 180 fF on `vpk` against 14 fF before, and was not taken; the 8 by 4 um pair adds about 90 fF, so the first hold capacitor went from 200 to 300 fF to keep a sample moving `vpk` about two thirds of the way.
+- The new mirror's 1 pF of gate floated up to vdd while disabled and was discharged at 5 nA after enable, so it had not settled when `run` rose, and the integrator pulled `vctrl` down by 30 mV within 10 us of `run`. The mirror's source now opens and its gate is pulled low while `en` is low, and the step at `run` fell to 5 mV.
+- Without the detector's kick the loop needs more loss at code 32: a system copy at tt rose from 97 to 117 mV before the loop caught it, with `vctrl` climbing from 0.819 V (preset) to 0.86 V. At slow it needed about 0.03 V more than the preset. The vctrl0 replica now runs at 1.5 times the balance tail in place of 1.375, which gives a `vctrl0` of 0.856 V in the loss and excess bench at tt.
+- The gl/gx ratio at the preset spread by 5.9% (one sigma) over ten seeds at slow, mostly from the 8 um2 mirrors that set the gain of the excess pair and the loss pair's output and tail mirrors. These are now 32 to 64 um2, and the spread fell to 3.7%.
+- The first system run of the new detector at fast with 1.62 V read an amplitude of 80.8 mV, 1.43% THD and 113% overshoot. A system copy to 0.13 ms showed `vpk` falling from 0.896 to 0.700 V at 78 us: as `c` fell slowly through the gate's threshold, the hold timer's node recharged within 50 ns, the gate saw both inputs high, and a hold window opened at `vi`'s negative peak. The proportional path then took 0.4 V off `vctrl` and the envelope grew to 170 mV. The timer now recharges from a 62 nA source, about 0.8 us to mid-rail, so the window can open only on a rising `c`, and the same copy kept `vpk` within 0.895 to 0.898 V.
+- With these changes the system deck at tt (`signoff sim`, no samples) read `amp_mv` 98.97, `thd_pct` 0.42, `h2_mv` 0.354, `h3_mv` 0.223, `env_overshoot_pct` 2.9, `t90_us` 41.8 and `idd_ua` 25.31, against 105.5, 0.99, 0.98, 0.32, 2.3, 41.8 and 25.0 before. At fast with 1.62 V it read `amp_mv` 87.6 and `thd_pct` 1.59, with `h2_mv` 1.39 and `h3_mv` 0.05. Folded over a period, the residual there is a smooth second harmonic with no step. DC decks at the same condition give under 1 nA of second-harmonic current from the excess pair, the loss pair and the preset switches at 88 mV peak, against about 26 nA that the residual needs, so that second harmonic comes from another block.
+- The system post stops with "fewer than 16 periods of vi before the first code change" in these runs, because the code reads 0, not 32, just after `en` rises. The figures above come from the same post with the first-count figure left out.
