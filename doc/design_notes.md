@@ -58,6 +58,6 @@ Figures here are from the peak_detector, agc_ota_ac and loss_excess_dc benches (
 - Without the detector's kick the loop needs more loss at code 32: a system copy at tt rose from 97 to 117 mV before the loop caught it, with `vctrl` climbing from 0.819 V (preset) to 0.86 V. At slow it needed about 0.03 V more than the preset. The vctrl0 replica now runs at 1.5 times the balance tail in place of 1.375, which gives a `vctrl0` of 0.856 V in the loss and excess bench at tt, and `gl_preset_us` of 1.59, 1.50 and 1.69 at tt, slow and fast (1.49 at tt before).
 - The gl/gx ratio at the preset spread by 5.9% (one sigma) over ten seeds at slow, mostly from the 8 um2 mirrors that set the gain of the excess pair and the loss pair's output and tail mirrors. These are now 32 to 64 um2, and the spread fell to 3.7%.
 - The first system run of the new detector at fast with 1.62 V read an amplitude of 80.8 mV, 1.43% THD and 113% overshoot. A system copy to 0.13 ms showed `vpk` falling from 0.896 to 0.700 V at 78 us: as `c` fell slowly through the gate's threshold, the hold timer's node recharged within 50 ns, the gate saw both inputs high, and a hold window opened at `vi`'s negative peak. The proportional path then took 0.4 V off `vctrl` and the envelope grew to 170 mV. The timer now recharges from a 62 nA source, about 0.8 us to mid-rail, so the window can open only on a rising `c`, and the same copy kept `vpk` within 0.895 to 0.898 V.
-- With these changes the system deck at tt (`signoff sim`, no samples) read `amp_mv` 98.97, `thd_pct` 0.42, `h2_mv` 0.354, `h3_mv` 0.223, `env_overshoot_pct` 2.9, `t90_us` 41.8 and `idd_ua` 25.31, against 105.5, 0.99, 0.98, 0.32, 2.3, 41.8 and 25.0 before. At fast with 1.62 V it read `amp_mv` 87.6 and `thd_pct` 1.59, with `h2_mv` 1.39 and `h3_mv` 0.05. Folded over a period, the residual there is a smooth second harmonic with no step. DC decks at the same condition give under 1 nA of second-harmonic current from the excess pair, the loss pair and the preset switches at 88 mV peak, against about 26 nA that the residual needs, so that second harmonic comes from another block.
+- With these changes the system deck at tt (`signoff sim`, no samples) read `amp_mv` 98.97, `thd_pct` 0.42, `h2_mv` 0.354, `h3_mv` 0.223, `env_overshoot_pct` 2.9, `t90_us` 41.8 and `idd_ua` 25.31, against 105.5, 0.99, 0.98, 0.32, 2.3, 41.8 and 25.0 before. The amp_step bench at slow (code 32, nominal) shows the envelope creeping from 84.9 mV just after `run` to 90.8 mV at 1 ms, against 89.8 mV of `vamp - vcm`, and read `pm_deg` 65.7 (67.5 before); at tt it read 73.6 (70.5 before). At fast with 1.62 V the system deck read `amp_mv` 87.6 and `thd_pct` 1.59, with `h2_mv` 1.39 and `h3_mv` 0.05. Folded over a period, the residual there is a smooth second harmonic with no step. DC decks at the same condition give under 1 nA of second-harmonic current from the excess pair, the loss pair and the preset switches at 88 mV peak, against about 26 nA that the residual needs, so that second harmonic comes from another block.
 - The system post stops with "fewer than 16 periods of vi before the first code change" in these runs, because the code reads 0, not 32, just after `en` rises. The figures above come from the same post with the first-count figure left out.
 - Six of the ten slow mismatch samples were run as copies of the system deck cut to 0.45 ms (seeds 1 to 6, the netlist of this revision, with the logic's search). None had settled: `vi` still crept by 1 to 4 mV per 100 us at the end, with `vctrl` still rising. At the end the amplitude read 95.4, 89.3, 105.6, 94.7, 111.2 and 108.7 mV against 90 mV of target, and no cycle before the end exceeded the last by more than 1.8%. In the same runs the peak of `vi` stood 4 to 17 mV above `vcm` + 90 mV, and the mean of `vi` sat -5 to +7 mV from `vcm`. The detector compares the positive peak of `vi` with `vamp`, which is referred to `vcm`, so an offset of `vi`'s own mean (set by gmF's input offset) goes straight into the amplitude. The agc_ota offset over ten seeds (0.9 to 3.4 mV at slow, `vctrl` at 0.91 V), the ladder's `vamp - vcm` (89.0 to 90.3 mV over six seeds) and the detector's bench error (-0.19 and -0.37 mV over two seeds) are each too small to explain the spread.
