@@ -9,9 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/imagquad_trim.sv
 
-.PHONY: all rtl netlists synth test unit logic-test signoff ci blocks mode-changes clean
+.PHONY: all rtl netlists layout layout-png synth test unit logic-test signoff ci blocks mode-changes clean
 
-all: rtl netlists synth
+all: rtl netlists synth layout
 
 # logic for the system bench's d_cosim
 rtl: build/rtl/imagquad_trim.vvp
@@ -28,6 +28,17 @@ spice/timing_caps.spice: scripts/timing_caps.py
 
 spice/bias_dac.spice: spice/bias_dac.py
 	$(PYTHON) spice/bias_dac.py $@
+
+# drawn core, written into build/layout
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/vdta_core.gds
+
+build/layout/vdta_core.gds: layout/vdta_core.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vdta_core.tcl > build/layout/vdta_core.log 2>&1 || { tail -20 build/layout/vdta_core.log; exit 1; }
+	@grep "^vdta_core:" build/layout/vdta_core.log
+	@test -s $@
 
 # synthesis check of the trim logic
 synth: build/rtl/imagquad_trim.json

@@ -236,7 +236,7 @@ proc via2 {x y} {
     square via2 $x $y 140
 }
 proc via3 {x y} {
-    square m3 $x $y 160 190
+    square m3 $x $y 250
     square m4 $x $y 165
     square via3 $x $y 160
 }
@@ -293,6 +293,8 @@ proc terminals {name cx cy side} {
             via1 $dx $cy
             rect m1 $cx [expr {$cy + $gate_y - 115}] [expr {$cx + $side * ($rx + 730)}] [expr {$cy + $gate_y + 115}]
             via1 $gx [expr {$cy + $gate_y}]
+            # Grow the unused lower gate pad, which is under the metal1 minimum area on short gates
+            rect m1 [expr {$cx - 145}] [expr {$cy - $gate_y + 115}] [expr {$cx + 145}] [expr {$cy - $gate_y - 175}]
             mcon $bx $cy
             via1 $bx $cy
             lappend result [list [field $name s] $sx $cy] [list [field $name d] $dx $cy] \
@@ -361,6 +363,7 @@ proc isolate {x1 y1 x2 y2} {
     set ty [expr {$y2 - 300}]
     square nsd $tx $ty 300
     square nsc $tx $ty 85
+    square li $tx $ty 85 200
     mcon $tx $ty
     via1 $tx $ty
     return [list vdd $tx $ty]
