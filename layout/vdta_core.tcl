@@ -196,16 +196,20 @@ set partners {
 }
 set ports {vdd vss vi vq vif vcm ibf ibs en}
 
-# Timing capacitor array: unit side, columns and rows with the dummy ring
+# Nets that carry no signal: they go between signal tracks and spines as shields
+set quiet {vdd vss ibf ibs f_pgate s_pgate vcp vcn bcp_mid bcn_mid en en_b}
+
+# Timing capacitor array: unit side, and the inner columns from left to right (C1 or C2) inside
+# a ring of dummies. Each column holds one capacitor, so no top plate wire crosses the other.
 set unit_um 25
-set array_columns 10
+set column_caps {c1 c2 c1 c2 c2 c1 c2 c1}
 set array_rows 6
 
 # Spacings in nm
 set device_gap 1200
 set well_gap 9600
-set track_pitch 800
-set spine_pitch 700
+set track_pitch 1200
+set spine_pitch 1000
 set channel_margin 700
 
 set out build/layout
@@ -316,7 +320,7 @@ proc terminals {name cx cy side} {
             # The top plate leaves on metal4 to a stack 1.8 um clear of the MIM edge
             set mx [expr {$l / 2 + 930}]
             set tx [expr {$cx - $side * ($mx + 1800)}]
-            rect m4 [expr {$cx - $side * ($l / 2 + 400)}] [expr {$cy - 300}] [expr {$tx + $side * 165}] [expr {$cy + 300}]
+            rect m4 $cx [expr {$cy - 300}] [expr {$tx + $side * 165}] [expr {$cy + 300}]
             via3 $tx $cy
             via2 $tx $cy
             set bx [expr {$cx + $side * ($l / 2 - 400)}]
@@ -339,7 +343,7 @@ proc place {name cx cy} {
     box 0 0 0 0
     switch [kind $name] {
         res { magic::gencell sky130::sky130_fd_pr__$model $name l [field $name l] }
-        cap { magic::gencell sky130::sky130_fd_pr__$model $name w [field $name w] l [field $name l] nx 1 ny 1 }
+        cap { magic::gencell sky130::sky130_fd_pr__$model $name w [field $name w] l [field $name l] nx 1 ny 1 ccov 20 }
         default { magic::gencell sky130::sky130_fd_pr__$model $name w [field $name w] l [field $name l] nf 1 m 1 }
     }
     select cell $name
@@ -400,7 +404,20 @@ foreach net $spine_nets {
     set sides [lsort -unique [dict get $side_of $net]]
     if {$sides eq "left"} { lappend left $net } elseif {$sides eq "right"} { lappend right $net } else { lappend center $net }
 }
-set order [concat [lsort $left] [lsort $center] [lsort -decreasing $right]]
+
+# Alternate signal and quiet nets, so that no two signals run side by side where it can be helped
+proc interleave {nets} {
+    set signals {}
+    set shields {}
+    foreach net $nets { if {$net in $::quiet} { lappend shields $net } else { lappend signals $net } }
+    set result {}
+    while {[llength $signals] || [llength $shields]} {
+        if {[llength $signals]} { lappend result [lindex $signals 0]; set signals [lrange $signals 1 end] }
+        if {[llength $shields]} { lappend result [lindex $shields 0]; set shields [lrange $shields 1 end] }
+    }
+    return $result
+}
+set order [concat [interleave [lsort $left]] [interleave [lsort $center]] [lreverse [interleave [lsort $right]]]]
 set bundle_half [expr {([llength $order] - 1) * $spine_pitch / 2}]
 set index 0
 foreach net $order {
@@ -480,7 +497,7 @@ foreach row $rows nets $row_nets {
 
     # Route the row's channel: one metal3 track a net, metal2 stubs up from every terminal
     set track_y [expr {$cy + $half + $channel_margin}]
-    foreach net $nets {
+    foreach net [interleave $nets] {
         set xs {}
         foreach term $terms {
             lassign $term tnet tx ty
@@ -503,7 +520,8 @@ foreach row $rows nets $row_nets {
 set block_top $row_bottom
 puts "vdta_core: transistor block placed, top at [expr {$block_top / 1000.0}] um"
 
-# Timing capacitor array: C1 and C2 on a checkerboard inside a ring of dummies
+# Timing capacitor array: mirrored columns of C1 and C2 inside a ring of dummies
+set array_columns [expr {[llength $column_caps] + 2}]
 set unit_pitch_x 26860
 set unit_pitch_y 26000
 set array_bottom [expr {$block_top + 7000}]
@@ -518,22 +536,19 @@ for {set row 0} {$row < $array_rows} {incr row} {
         if {$row == 0 || $column == 0 || $row == $array_rows - 1 || $column == $array_columns - 1} {
             set kind dummy
             set name "xcd_[dict get $counts dummy]"
-        } elseif {($row + $column) % 2 == 0} {
-            set kind c1
-            set name "xc1_[dict get $counts c1]"
         } else {
-            set kind c2
-            set name "xc2_[dict get $counts c2]"
+            set kind [lindex $column_caps [expr {$column - 1}]]
+            set name "x${kind}_[dict get $counts $kind]"
         }
         dict incr counts $kind
         box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $unit_um l $unit_um nx 1 ny 1
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $unit_um l $unit_um nx 1 ny 1 ccov 20
         select cell $name
         move_centre $cx $cy
-        switch $kind {
-            dummy { rect m4 [expr {$cx + 11500}] [expr {$cy - 3000}] [expr {$cx + 13000}] [expr {$cy + 3000}] }
-            c1 { square via4 [expr {$cx - 6000}] $cy 700 }
-            c2 { square via4 [expr {$cx + 6000}] $cy 700 }
+        if {$kind eq "dummy"} {
+            rect m4 [expr {$cx + 1500}] [expr {$cy - 1500}] [expr {$cx + 13000}] [expr {$cy + 1500}]
+        } else {
+            square via4 [expr {$cx - 730}] $cy 700
         }
     }
 }
@@ -543,16 +558,16 @@ set array_right [expr {-$array_left}]
 # Bottom plates: one metal3 sheet with a skirt below the array for the vss spine
 rect m3 $array_left [expr {$array_bottom - 1500}] $array_right $array_top
 
-# Top plates: two metal5 stripes a column down to the metal4 buses
+# Top plates: a metal5 stripe down each column to its metal4 bus. The plates' metal4 is kept to a
+# fifth of the MIM (ccov 20) because the extraction counts metal4 over metal3 beside the MIM itself.
 set first [expr {$array_left + $unit_pitch_x * 3 / 2}]
 set last [expr {$array_right - $unit_pitch_x * 3 / 2}]
-set stripe_top [expr {$array_bottom + ($array_rows - 2) * $unit_pitch_y + 12700 + 1000}]
+set stripe_top [expr {$array_bottom + ($array_rows - 2) * $unit_pitch_y + 12700 + 1500}]
 for {set column 1} {$column < $array_columns - 1} {incr column} {
-    set cx [expr {$array_left + $column * $unit_pitch_x + $unit_pitch_x / 2}]
-    rect m5 [expr {$cx - 7000}] [expr {$vi_bus - 1000}] [expr {$cx - 5000}] $stripe_top
-    square via4 [expr {$cx - 6000}] $vi_bus 700
-    rect m5 [expr {$cx + 5000}] [expr {$vq_bus - 1000}] [expr {$cx + 7000}] $stripe_top
-    square via4 [expr {$cx + 6000}] $vq_bus 700
+    set sx [expr {$array_left + $column * $unit_pitch_x + $unit_pitch_x / 2 - 730}]
+    set bus [expr {[lindex $column_caps [expr {$column - 1}]] eq "c1" ? $vi_bus : $vq_bus}]
+    rect m5 [expr {$sx - 1500}] [expr {$bus - 1000}] [expr {$sx + 1500}] $stripe_top
+    square via4 $sx $bus 700
 }
 rect m4 [expr {$first - 8000}] [expr {$vi_bus - 1000}] [expr {$last + 8000}] [expr {$vi_bus + 1000}]
 rect m4 [expr {$first - 8000}] [expr {$vq_bus - 1000}] [expr {$last + 8000}] [expr {$vq_bus + 1000}]
