@@ -178,21 +178,19 @@ set devices {
 # Placement rows, bottom to top. Each row lists the gmF slots from the outer edge in to the
 # spine bundle; gmS takes the mirror slot, with xs_ for xf_ unless the partner list says otherwise.
 set rows {
-    {xdum_f1a xf_pina xf_spda xf_pinb xf_snda xf_pinc xf_pref xf_pind xf_sndb xf_pine xf_spdb xf_pinf xbcp_src xf_ping xdum_f1b}
-    {xdum_f6a xf_db1a xf_nsa xf_db2a xf_nsb xf_db2b xf_nsc xf_db1b xbcn_bot xdum_f6b xf_nc xbcn_top}
+    {xdum_f1a xf_pina xf_spda xf_pinb xf_snda xf_pinc xf_pref xf_pind xf_sndb xf_pine xf_spdb xf_pinf xbcp_src xf_ping xdum_f1b xf_off_ibf}
+    {xdum_f6a xf_db1a xf_nsa xf_db2a xf_nsb xf_db2b xf_nsc xf_db1b xbcn_bot xdum_f6b xf_nc xbcn_top xf_off_bot1 xf_off_bot2 xbcn_off}
     {xf_fpda xf_fpdb xf_fnda xf_fndb xf_n1a xf_n1b xf_n1c xf_n1d xf_n2a xf_n2b xf_n2c xf_n2d}
-    {xf_fpua xf_fpub xf_fnua xf_fnub xf_p1a xf_p1b xf_p1c xf_p1d xf_p2a xf_p2b xf_p2c xf_p2d xf_oc xbcp_top}
-    {xdum_f2a xf_spua xf_snua xf_pdio xf_snub xf_spub xbcn_src xdum_f2b}
-    {xdum_f5a xf_dt2a xf_osa xf_dt1a xf_osb xf_dt1b xf_osc xf_dt2b xbcp_bot xdum_f5b}
-    {xcc xf_r1 xf_r2 xf_off_ibf xf_off_pos_up xf_off_neg_up xf_off_bot1 xf_off_bot2 xbcn_off xf_off_pgate xf_off_pos_down xf_off_neg_down xf_off_top1 xf_off_top2 xbcp_off}
+    {xf_r1 xf_r2 xf_fpua xf_fpub xf_fnua xf_fnub xf_p1a xf_p1b xf_p1c xf_p1d xf_p2a xf_p2b xf_p2c xf_p2d xf_oc xbcp_top xf_off_pos_up xf_off_neg_up xf_off_pos_down xf_off_neg_down xbcp_off}
+    {xdum_f2a xf_spua xf_snua xf_pdio xf_snub xf_spub xbcn_src xdum_f2b xf_off_pgate}
+    {xdum_f5a xf_dt2a xf_osa xf_dt1a xf_osb xf_dt1b xf_osc xf_dt2b xbcp_bot xdum_f5b xf_off_top1 xf_off_top2 xcc}
 }
 set partners {
-    xdum_f1a xdum_s1a  xdum_f1b xdum_s1b  xbcp_src xdum_s1c
-    xdum_f6a xdum_s6a  xdum_f6b xdum_s6b  xbcn_bot xdum_s6c  xbcn_top xen_n
-    xbcp_top xen_p
+    xdum_f1a xdum_s1a  xdum_f1b xdum_s1b  xbcp_src xdum_s1c  xf_off_ibf xs_off_ibs
+    xdum_f6a xdum_s6a  xdum_f6b xdum_s6b  xbcn_bot xdum_s6c  xbcn_top xen_n  xbcn_off -
+    xbcp_top xen_p  xbcp_off -
     xdum_f2a xdum_s2a  xdum_f2b xdum_s2b  xbcn_src xdum_s2c
-    xdum_f5a xdum_s5a  xdum_f5b xdum_s5b  xbcp_bot xdum_s5c
-    xf_off_ibf xs_off_ibs  xcc -  xbcn_off -  xbcp_off -
+    xdum_f5a xdum_s5a  xdum_f5b xdum_s5b  xbcp_bot xdum_s5c  xcc -
 }
 set ports {vdd vss vi vq vif vcm ibf ibs en}
 
