@@ -40,6 +40,11 @@ build/layout/vdta_core.gds: layout/vdta_core.tcl
 	@grep "^vdta_core:" build/layout/vdta_core.log
 	@test -s $@
 
+# layout picture for the documents, outside CI (KLayout's Python module)
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-png: build/layout/vdta_core.gds
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/vdta_core.gds doc/vdta_core_layout.png
+
 # synthesis check of the trim logic
 synth: build/rtl/imagquad_trim.json
 

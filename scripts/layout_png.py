@@ -21,12 +21,11 @@ def main():
     view.load_layout(gds, True)
     view.load_layer_props(properties)
     view.max_hier()
-    view.zoom_fit()
 
-    # keep the picture's aspect ratio
-    box = view.box()
+    # draw the whole cell at the picture's own aspect ratio
+    box = view.cellview(0).layout().top_cell().dbbox()
     height = int(WIDTH * box.height() / box.width())
-    view.save_image(png, WIDTH, height)
+    view.save_image_with_options(png, WIDTH, height, 0, 1, 0, box, False)
     print(f"wrote {png} ({WIDTH} x {height})")
 
 

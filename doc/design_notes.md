@@ -47,3 +47,28 @@ Figures here are from the amp_step bench (code 32, schematic), run alone with `s
 - Taking the kick from the first two cycles after it, extended back to the kick's instant, read 67.5 degrees in that run. The peak detector samples once a period, so the envelope holds for about the first cycle after the kick, and that extension overstated the kick. The bench takes the first whole cycle after the kick, which can only read the margin low.
 - With the kick 440 us after `run`, slow read 40.1 degrees, but the envelope was still creeping up by about 1% in 100 us when the kick came, and the settled value taken before the kick was wrong. The kick now comes 940 us after `run`, and the measurement fails if the envelope drifts by more than 0.5% over the 200 us before the kick. At slow it still creeps by about 0.2% in that span (tt and fast wander by 0.1 to 0.2%), so the straight line fitted over that span is carried on as the settled value through the recovery. With 12.3 pF of integrating capacitor this read 62.5 degrees at tt, 48.3 at slow and 65.4 at fast: slow missed the project's row of 50 degrees. The agc_ota AC bench gave 58.1 degrees at slow; it leaves out the peak detector's sampling.
 - Fix: the integrating capacitor went from 12.3 pF (78 by 78 um) to about 19 pF (97 by 97 um), which moves the zero from 0.99 to 0.64 kHz at tt, under a quarter of the 2.64 kHz crossover, while the proportional path keeps the crossover where it was. The amp_step bench then read 70.5 degrees at tt, 67.5 at slow and 68.0 at fast, and the AC bench 66.1 degrees at tt. Seven units in place of five in the proportional pair, tried at tt with the earlier bench, read 58.0 degrees against 59.6, and was not taken.
+
+## Drawn core (vdta_core)
+The drawn core holds the VDTA's transistors, its phase-lead capacitor and both timing capacitors. `make layout` draws it with `layout/vdta_core.tcl` into build/layout/vdta_core.gds, and `make layout-png` draws doc/vdta_core_layout.png from it outside CI. The script places the kit's generated devices from a table at its top (one row a device, with its size and its four nets) and a list of placement rows, so a change of size or of a connection is a change of one table row. Its schematic is spice/vdta_core.spice, which carries no wire estimates.
+
+![vdta_core layout](vdta_core_layout.png)
+
+The timing capacitors sit above the transistors as 32 units of 25 um square in an array of 8 columns and 4 rows inside a ring of 28 dummies. Each column holds one capacitor and the columns run C1, C2, C1, C2, C2, C1, C2, C1, so both share the array's centroid. A metal5 stripe runs down each column to the metal4 bus of its capacitor under the array, and every bottom plate joins one metal3 sheet at `vss`. The dummies' top plates are tied to their bottom plates.
+
+The transistors sit in six rows below the array: the input bias mirrors, the bottom output mirrors, the isolated n followers and series pairs, the p followers and degeneration pairs with the resistors, the p bias mirrors, and the top output mirrors with the phase-lead capacitor. gmF is drawn left of a central bundle of vertical metal2 spines and gmS is its mirror image on the right. Each unit mirror is interdigitated with its reference, with dummies at the ends of the rows. Every device has its own guard ring. An n device whose body is its source sits in an isolated p-well, one deep n-well for each body net with its n-well ring tied to `vdd`, and a p device whose body is not `vdd` has its own n-well. Each row's terminals rise on metal2 stubs to one metal3 track a net in the channel above the row, and nets on more than one row meet on the spines. Signal tracks and spines alternate with quiet ones (supplies, biases and enables). The ports are labelled on their spines.
+
+| Figure | Value | Run |
+|---|---|---|
+| area | 101,533 um2 | `signoff run signoff/vdta_core.toml`, vdta_core.area_um2 |
+| wiring capacitance | 3,097 fF | same run, vdta_core.wiring_fF |
+| lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.96 / 90.85 / 91.03 deg | same run, core_phase bench on the extracted core |
+| lag on the schematic, tt | 90.29 deg | `signoff sim signoff/vdta_core.toml core_phase --corner tt --schematic` |
+
+The core_phase bench drives `vi` through 1 kOhm and `vif` from `vi` through 5 kOhm (the preset's gate), feeds the biases from 1.178 uA sources (the DAC at code 26, tt), and loads `vq` with 1 pF of gate. A servo on the drive's DC level holds `vq` at `vcm`. Because it moves `vi` and `vif` together, it leaves the ratio of `vq` to `vi` untouched.
+
+Failures met while drawing:
+- Magic's `move by` did not take the x offset of a generated device ("Coordinate value cannot be parsed"), so the devices landed on one column. Devices are now moved with `move to`, from their lower-left corner.
+- The generator's lower gate pad on a 0.15 um gate (0.29 by 0.23 um) is under the metal1 minimum area, so Magic and KLayout both flagged met1.6. The script grows the unused pad. The n-tap of each deep n-well ring first failed li.5 and li.6, and the stacked via3 and via2 pads failed the metal3 minimum area. Both pads were enlarged.
+- With the generator's full metal4 top plates, the extraction added 1.1 pF from each of `vi` and `vq` to `vss`, because it counts metal4 over metal3 inside each unit in parallel with the MIM itself. Physically the MIM's own top plate shields that field. The plates' metal4 now covers a fifth of each unit (ccov 20), which leaves 0.35 to 0.39 pF on each node, most of it the stripes and buses.
+- The first array was a checkerboard, with two stripes a column, each crossing units of the other capacitor. The extraction gave 261 fF from `vi` to `vq`, and at tt the bench read a lag of 90.42 degrees where the same layout without that coupling read about 91.1. The array is now made of whole columns, which leaves 33 fF.
+- The extracted core lags about 0.7 degrees more than the schematic at tt (90.96 against 90.29). Removing the wiring capacitance of one net at a time from the extracted netlist showed `f_pos_down`, `f_top1` and `f_pos_up` each worth 0.25 to 0.3 degrees and `f_bot2` and `f_src` about 0.1. The followers run at two units of the input mirror (about 0.34 uA), so their outputs have about 100 kOhm and a few tens of fF matter. Alternating quiet tracks with signal tracks and moving the off switches into the rows of their nets took off only 0.04 degrees. The lag is still inside 88.5 to 91.5 degrees at all three corners.
