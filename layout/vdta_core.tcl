@@ -415,19 +415,28 @@ proc interleave {nets} {
     }
     return $result
 }
-set order [concat [interleave [lsort $left]] [interleave [lsort $center]] [lreverse [interleave [lsort $right]]]]
+
+# Ports and nets of both halves rise in the central bundle on metal2. The other nets of one half
+# get a metal4 spine of their own over their devices, which keeps the follower outputs short.
+set local {}
+set left_ports {}
+set right_ports {}
+foreach net $left { if {$net in $ports} { lappend left_ports $net } else { lappend local $net } }
+foreach net $right { if {$net in $ports} { lappend right_ports $net } else { lappend local $net } }
+set order [concat [interleave [lsort $left_ports]] [interleave [lsort $center]] [lreverse [interleave [lsort $right_ports]]]]
 set bundle_half [expr {([llength $order] - 1) * $spine_pitch / 2}]
 set index 0
 foreach net $order {
     dict set spine_x $net [expr {($index * $spine_pitch) - $bundle_half}]
     incr index
 }
-puts "vdta_core: [llength $order] spines"
+puts "vdta_core: [llength $order] spines in the bundle, [llength $local] over the devices"
 
 # Place the rows: gmF left of x = 0, gmS its mirror image
-set terminal_rows {}
+set row_terms {}
+set row_tracks {}
+set blocked {}
 set row_bottom 0
-set wells {}
 foreach row $rows nets $row_nets {
     set slots {}
     set half 0
@@ -465,6 +474,10 @@ foreach row $rows nets $row_nets {
         lassign $item name twin cx
         place $name $cx $cy
         set terms [concat $terms [terminals $name $cx $cy 1]]
+        if {[kind $name] eq "cap"} {
+            lassign [outline $name] l r h
+            lappend blocked [list [expr {$cx - $l}] [expr {$cx + $r}] [expr {$cy - $h}] [expr {$cy + $h}]]
+        }
         if {$twin ne "-"} {
             place $twin [expr {-$cx}] $cy
             set terms [concat $terms [terminals $twin [expr {-$cx}] $cy -1]]
@@ -493,9 +506,56 @@ foreach row $rows nets $row_nets {
         }
     }
 
-    # Route the row's channel: one metal3 track a net, metal2 stubs up from every terminal
+    # Give each net of the row a metal3 track in the channel above it
     set track_y [expr {$cy + $half + $channel_margin}]
+    set tracks {}
     foreach net [interleave $nets] {
+        dict set tracks $net $track_y
+        if {$net in $local} { dict lappend local_y $net $track_y }
+        set track_y [expr {$track_y + $track_pitch}]
+    }
+    lappend row_terms $terms
+    lappend row_tracks $tracks
+    set row_bottom [expr {$track_y - $track_pitch + $channel_margin}]
+}
+
+# Put each local spine near the middle of its terminals, clear of other spines, the bundle and
+# the phase-lead capacitor's metal4. A gmS net takes the mirror of its gmF twin where it is free.
+proc spine_free {x y1 y2} {
+    if {abs($x) < $::bundle_half + 2000} { return 0 }
+    foreach {net spine} $::spine_m4 {
+        lassign $spine sx sy1 sy2
+        if {$sy1 < $y2 + 1000 && $y1 < $sy2 + 1000 && abs($sx - $x) < 1000} { return 0 }
+    }
+    foreach box $::blocked {
+        lassign $box bx1 bx2 by1 by2
+        foreach {bx1 bx2} [list $bx1 $bx2 [expr {-$bx2}] [expr {-$bx1}]] {
+            if {$by1 < $y2 + 1000 && $y1 < $by2 + 1000 && $x > $bx1 - 700 && $x < $bx2 + 700} { return 0 }
+        }
+    }
+    return 1
+}
+set spine_m4 {}
+foreach net [concat [lsort [lmap n $local { if {$n in $left} { set n } else continue }]] [lsort [lmap n $local { if {$n in $right} { set n } else continue }]]] {
+    set ys [dict get $local_y $net]
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    set xs {}
+    foreach terms $row_terms { foreach term $terms { if {[lindex $term 0] eq $net} { lappend xs [lindex $term 1] } } }
+    set xs [lsort -real $xs]
+    set want [expr {int([lindex $xs [expr {[llength $xs] / 2}]] / 10) * 10}]
+    set twin [string map {s_ f_} $net]
+    if {$net in $right && [dict exists $spine_m4 $twin]} { set want [expr {-[lindex [dict get $spine_m4 $twin] 0]}] }
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 500}]
+        if {[spine_free $x $y1 $y2]} break
+    }
+    dict set spine_m4 $net [list $x $y1 $y2]
+}
+
+# Route each channel: metal2 stubs up from every terminal to the net's track
+foreach terms $row_terms tracks $row_tracks {
+    dict for {net track_y} $tracks {
         set xs {}
         foreach term $terms {
             lassign $term tnet tx ty
@@ -509,11 +569,17 @@ foreach row $rows nets $row_nets {
             via2 $sx $track_y
             lappend xs $sx
             dict lappend spine_y $net $track_y
+        } elseif {[dict exists $spine_m4 $net]} {
+            set sx [lindex [dict get $spine_m4 $net] 0]
+            via3 $sx $track_y
+            lappend xs $sx
         }
         rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 165}] [expr {$track_y - 165}] [expr {[tcl::mathfunc::max {*}$xs] + 165}] [expr {$track_y + 165}]
-        set track_y [expr {$track_y + $track_pitch}]
     }
-    set row_bottom [expr {$track_y - $track_pitch + $channel_margin}]
+}
+dict for {net spine} $spine_m4 {
+    lassign $spine sx y1 y2
+    rect m4 [expr {$sx - 200}] [expr {$y1 - 165}] [expr {$sx + 200}] [expr {$y2 + 165}]
 }
 set block_top $row_bottom
 puts "vdta_core: transistor block placed, top at [expr {$block_top / 1000.0}] um"
