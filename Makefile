@@ -36,6 +36,7 @@ layout: build/layout/vdta_core.gds
 
 build/layout/vdta_core.gds: layout/vdta_core.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vdta_core.tcl > build/layout/vdta_core.log 2>&1 || { tail -20 build/layout/vdta_core.log; exit 1; }
 	@grep "^vdta_core:" build/layout/vdta_core.log
 	@test -s $@

@@ -337,6 +337,7 @@ proc move_centre {cx cy} {
 }
 
 proc place {name cx cy} {
+    lappend ::placed_names $name
     set model [field $name model]
     box 0 0 0 0
     switch [kind $name] {
@@ -433,6 +434,7 @@ foreach net $order {
 puts "vdta_core: [llength $order] spines in the bundle, [llength $local] over the devices"
 
 # Place the rows: gmF left of x = 0, gmS its mirror image
+set placed_names {}
 set row_terms {}
 set row_tracks {}
 set blocked {}
@@ -582,6 +584,14 @@ dict for {net spine} $spine_m4 {
     rect m4 [expr {$sx - 200}] [expr {$y1 - 165}] [expr {$sx + 200}] [expr {$y2 + 165}]
 }
 set block_top $row_bottom
+
+# Stop on any device of the table that has no place in the rows
+set missing {}
+foreach name [dict keys $device] { if {$name ni $placed_names} { lappend missing $name } }
+if {[llength $missing]} {
+    puts "vdta_core: not placed: $missing"
+    quit -noprompt
+}
 puts "vdta_core: transistor block placed, top at [expr {$block_top / 1000.0}] um"
 
 # Timing capacitor array: mirrored columns of C1 and C2 inside a ring of dummies
