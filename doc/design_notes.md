@@ -55,13 +55,13 @@ The drawn core holds the VDTA's transistors, its phase-lead capacitor and both t
 
 The timing capacitors sit above the transistors as 32 units of 25 um square in an array of 8 columns and 4 rows inside a ring of 28 dummies. Each column holds one capacitor and the columns run C1, C2, C1, C2, C2, C1, C2, C1, so both share the array's centroid. A metal5 stripe runs down each column to the metal4 bus of its capacitor under the array, and every bottom plate joins one metal3 sheet at `vss`. The dummies' top plates are tied to their bottom plates.
 
-The transistors sit in six rows below the array: the input bias mirrors, the bottom output mirrors, the isolated n followers and series pairs, the p followers and degeneration pairs with the resistors, the p bias mirrors, and the top output mirrors with the phase-lead capacitor. gmF is drawn left of a central bundle of vertical metal2 spines and gmS is its mirror image on the right. Each unit mirror is interdigitated with its reference, with dummies at the ends of the rows. Every device has its own guard ring. An n device whose body is its source sits in an isolated p-well, one deep n-well for each body net with its n-well ring tied to `vdd`, and a p device whose body is not `vdd` has its own n-well. Each row's terminals rise on metal2 stubs to one metal3 track a net in the channel above the row, and nets on more than one row meet on the spines. Signal tracks and spines alternate with quiet ones (supplies, biases and enables). The ports are labelled on their spines.
+The transistors sit in six rows below the array: the input bias mirrors, the bottom output mirrors, the isolated n followers and series pairs, the p followers and degeneration pairs with the resistors, the p bias mirrors, and the top output mirrors with the phase-lead capacitor. gmF is drawn left of a central bundle of vertical metal2 spines and gmS is its mirror image on the right. Each unit mirror is interdigitated with its reference, with dummies at the ends of the rows. Every device has its own guard ring. An n device whose body is its source sits in an isolated p-well, one deep n-well for each body net with its n-well ring tied to `vdd`, and a p device whose body is not `vdd` has its own n-well. Each row's terminals rise on metal2 stubs to one metal3 track a net in the channel above the row. Ports and nets of both halves meet on metal2 spines in a central bundle, where the ports are labelled. A net of one half that spans several rows gets its own metal4 spine over its devices, near the middle of its terminals, and gmS takes the mirror of gmF's spine. Signal tracks and spines alternate with quiet ones (supplies, biases and enables).
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 101,533 um2 | `signoff run signoff/vdta_core.toml`, vdta_core.area_um2 |
-| wiring capacitance | 3,097 fF | same run, vdta_core.wiring_fF |
-| lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.96 / 90.85 / 91.03 deg | same run, core_phase bench on the extracted core |
+| area | 92,947 um2 | `signoff run signoff/vdta_core.toml`, vdta_core.area_um2 |
+| wiring capacitance | 2,794 fF | same run, vdta_core.wiring_fF |
+| lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.79 / 90.68 / 90.86 deg | same run, core_phase bench on the extracted core |
 | lag on the schematic, tt | 90.29 deg | `signoff sim signoff/vdta_core.toml core_phase --corner tt --schematic` |
 
 The core_phase bench drives `vi` through 1 kOhm and `vif` from `vi` through 5 kOhm (the preset's gate), feeds the biases from 1.178 uA sources (the DAC at code 26, tt), and loads `vq` with 1 pF of gate. A servo on the drive's DC level holds `vq` at `vcm`. Because it moves `vi` and `vif` together, it leaves the ratio of `vq` to `vi` untouched.
@@ -71,4 +71,4 @@ Failures met while drawing:
 - The generator's lower gate pad on a 0.15 um gate (0.29 by 0.23 um) is under the metal1 minimum area, so Magic and KLayout both flagged met1.6. The script grows the unused pad. The n-tap of each deep n-well ring first failed li.5 and li.6, and the stacked via3 and via2 pads failed the metal3 minimum area. Both pads were enlarged.
 - With the generator's full metal4 top plates, the extraction added 1.1 pF from each of `vi` and `vq` to `vss`, because it counts metal4 over metal3 inside each unit in parallel with the MIM itself. Physically the MIM's own top plate shields that field. The plates' metal4 now covers a fifth of each unit (ccov 20), which leaves 0.35 to 0.39 pF on each node, most of it the stripes and buses.
 - The first array was a checkerboard, with two stripes a column, each crossing units of the other capacitor. The extraction gave 261 fF from `vi` to `vq`, and at tt the bench read a lag of 90.42 degrees where the same layout without that coupling read about 91.1. The array is now made of whole columns, which leaves 33 fF.
-- The extracted core lags about 0.7 degrees more than the schematic at tt (90.96 against 90.29). Removing the wiring capacitance of one net at a time from the extracted netlist showed `f_pos_down`, `f_top1` and `f_pos_up` each worth 0.25 to 0.3 degrees and `f_bot2` and `f_src` about 0.1. The followers run at two units of the input mirror (about 0.34 uA), so their outputs have about 100 kOhm and a few tens of fF matter. Alternating quiet tracks with signal tracks and moving the off switches into the rows of their nets took off only 0.04 degrees. The lag is still inside 88.5 to 91.5 degrees at all three corners.
+- With every spine in the central bundle, the extracted core lagged 0.7 degrees more than the schematic at tt (90.96 against 90.29). Removing the wiring capacitance of one net at a time from the extracted netlist showed `f_pos_down`, `f_top1` and `f_pos_up` each worth 0.25 to 0.3 degrees and `f_bot2` and `f_src` about 0.1. The followers run at two units of the input mirror (about 0.34 uA), so their outputs have about 100 kOhm and a few tens of fF matter. Alternating quiet tracks with signal tracks and moving the off switches into the rows of their nets took off only 0.04 degrees. Local metal4 spines for the nets of one half took off 0.17 degrees more (90.79 at tt). A tighter deep n-well and another row order changed nothing measurable. What is left, about 0.5 degrees, comes from the follower outputs' own wiring (`f_pos_down` still 67 fF and 0.24 degrees).
