@@ -6,65 +6,73 @@
 set devices {
     xen_p            pfet_01v8       0.84  0.15  en_b        en          vdd         vdd
     xen_n            nfet_01v8       0.42  0.15  en_b        en          vss         vss
-    xf_pina          nfet_01v8_lvt      1     4  ibf         ibf         vss         vss
-    xf_pinb          nfet_01v8_lvt      1     4  ibf         ibf         vss         vss
-    xf_pinc          nfet_01v8_lvt      1     4  ibf         ibf         vss         vss
-    xf_pind          nfet_01v8_lvt      1     4  ibf         ibf         vss         vss
-    xf_pine          nfet_01v8_lvt      1     4  ibf         ibf         vss         vss
-    xf_pinf          nfet_01v8_lvt      1     4  ibf         ibf         vss         vss
-    xf_ping          nfet_01v8_lvt      1     4  ibf         ibf         vss         vss
-    xf_pref          nfet_01v8_lvt      1     4  f_pgate     ibf         vss         vss
-    xf_pdio          pfet_01v8_lvt      4     4  f_pgate     f_pgate     vdd         vdd
-    xf_spua          pfet_01v8_lvt      4     4  f_pos_up    f_pgate     vdd         vdd
-    xf_spub          pfet_01v8_lvt      4     4  f_pos_up    f_pgate     vdd         vdd
-    xf_fpua          pfet_01v8_lvt      4     1  vss         vif         f_pos_up    f_pos_up
-    xf_fpub          pfet_01v8_lvt      4     1  vss         vif         f_pos_up    f_pos_up
-    xf_snua          pfet_01v8_lvt      4     4  f_neg_up    f_pgate     vdd         vdd
-    xf_snub          pfet_01v8_lvt      4     4  f_neg_up    f_pgate     vdd         vdd
-    xf_fnua          pfet_01v8_lvt      4     1  vss         vcm         f_neg_up    f_neg_up
-    xf_fnub          pfet_01v8_lvt      4     1  vss         vcm         f_neg_up    f_neg_up
-    xf_fpda          nfet_01v8_lvt      1     4  vdd         vif         f_pos_down  f_pos_down
-    xf_fpdb          nfet_01v8_lvt      1     4  vdd         vif         f_pos_down  f_pos_down
-    xf_spda          nfet_01v8_lvt      1     4  f_pos_down  ibf         vss         vss
-    xf_spdb          nfet_01v8_lvt      1     4  f_pos_down  ibf         vss         vss
-    xf_fnda          nfet_01v8_lvt      1     4  vdd         vcm         f_neg_down  f_neg_down
-    xf_fndb          nfet_01v8_lvt      1     4  vdd         vcm         f_neg_down  f_neg_down
-    xf_snda          nfet_01v8_lvt      1     4  f_neg_down  ibf         vss         vss
-    xf_sndb          nfet_01v8_lvt      1     4  f_neg_down  ibf         vss         vss
-    xf_dt1a          pfet_01v8_lvt     16   1.4  f_top1      f_top1      vdd         vdd
-    xf_dt1b          pfet_01v8_lvt     16   1.4  f_top1      f_top1      vdd         vdd
-    xf_n1a           nfet_01v8_lvt      1     4  f_top1      f_pos_up    f_mid1      f_mid1
-    xf_n1b           nfet_01v8_lvt      1     4  f_top1      f_pos_up    f_mid1      f_mid1
-    xf_n1c           nfet_01v8_lvt      1     4  f_top1      f_pos_up    f_mid1      f_mid1
-    xf_n1d           nfet_01v8_lvt      1     4  f_top1      f_pos_up    f_mid1      f_mid1
-    xf_r1            res_high_po_0p35  0.35    12  f_mid1      -           f_deg1      vss
-    xf_p1a           pfet_01v8_lvt      4     1  f_bot1      f_neg_down  f_deg1      f_deg1
-    xf_p1b           pfet_01v8_lvt      4     1  f_bot1      f_neg_down  f_deg1      f_deg1
-    xf_p1c           pfet_01v8_lvt      4     1  f_bot1      f_neg_down  f_deg1      f_deg1
-    xf_p1d           pfet_01v8_lvt      4     1  f_bot1      f_neg_down  f_deg1      f_deg1
-    xf_db1a          nfet_01v8_lvt      3   1.4  f_bot1      f_bot1      vss         vss
-    xf_db1b          nfet_01v8_lvt      3   1.4  f_bot1      f_bot1      vss         vss
-    xf_dt2a          pfet_01v8_lvt     16   1.4  f_top2      f_top2      vdd         vdd
-    xf_dt2b          pfet_01v8_lvt     16   1.4  f_top2      f_top2      vdd         vdd
-    xf_n2a           nfet_01v8_lvt      1     4  f_top2      f_neg_up    f_mid2      f_mid2
-    xf_n2b           nfet_01v8_lvt      1     4  f_top2      f_neg_up    f_mid2      f_mid2
-    xf_n2c           nfet_01v8_lvt      1     4  f_top2      f_neg_up    f_mid2      f_mid2
-    xf_n2d           nfet_01v8_lvt      1     4  f_top2      f_neg_up    f_mid2      f_mid2
-    xf_r2            res_high_po_0p35  0.35    12  f_mid2      -           f_deg2      vss
-    xf_p2a           pfet_01v8_lvt      4     1  f_bot2      f_pos_down  f_deg2      f_deg2
-    xf_p2b           pfet_01v8_lvt      4     1  f_bot2      f_pos_down  f_deg2      f_deg2
-    xf_p2c           pfet_01v8_lvt      4     1  f_bot2      f_pos_down  f_deg2      f_deg2
-    xf_p2d           pfet_01v8_lvt      4     1  f_bot2      f_pos_down  f_deg2      f_deg2
-    xf_db2a          nfet_01v8_lvt      3   1.4  f_bot2      f_bot2      vss         vss
-    xf_db2b          nfet_01v8_lvt      3   1.4  f_bot2      f_bot2      vss         vss
-    xf_osa           pfet_01v8_lvt     16   1.4  f_src       f_top1      vdd         vdd
-    xf_osb           pfet_01v8_lvt     16   1.4  f_src       f_top1      vdd         vdd
-    xf_osc           pfet_01v8_lvt     16   1.4  f_src       f_top1      vdd         vdd
+    xf_pina          nfet_01v8_lvt      4    16  ibf         ibf         vss         vss
+    xf_pinb          nfet_01v8_lvt      4    16  ibf         ibf         vss         vss
+    xf_pinc          nfet_01v8_lvt      4    16  ibf         ibf         vss         vss
+    xf_pind          nfet_01v8_lvt      4    16  ibf         ibf         vss         vss
+    xf_pine          nfet_01v8_lvt      4    16  ibf         ibf         vss         vss
+    xf_pinf          nfet_01v8_lvt      4    16  ibf         ibf         vss         vss
+    xf_ping          nfet_01v8_lvt      4    16  ibf         ibf         vss         vss
+    xf_prefa         nfet_01v8_lvt      4    16  f_pgate     ibf         f_prefm     vss
+    xf_prefb         nfet_01v8_lvt      4    16  f_pgate     ibf         f_prefm     vss
+    xf_prefc         nfet_01v8_lvt      4    16  f_prefm     ibf         vss         vss
+    xf_prefd         nfet_01v8_lvt      4    16  f_prefm     ibf         vss         vss
+    xf_pdioa         pfet_01v8_lvt      8     8  f_pgate     f_pgate     f_pdiom     vdd
+    xf_pdiob         pfet_01v8_lvt      8     8  f_pgate     f_pgate     f_pdiom     vdd
+    xf_pdioc         pfet_01v8_lvt      8     8  f_pdiom     f_pgate     vdd         vdd
+    xf_pdiod         pfet_01v8_lvt      8     8  f_pdiom     f_pgate     vdd         vdd
+    xf_spua          pfet_01v8_lvt      8     8  f_pos_up    f_pgate     vdd         vdd
+    xf_spub          pfet_01v8_lvt      8     8  f_pos_up    f_pgate     vdd         vdd
+    xf_fpua          pfet_01v8_lvt     32     4  vss         vif         f_pos_up    f_pos_up
+    xf_fpub          pfet_01v8_lvt     32     4  vss         vif         f_pos_up    f_pos_up
+    xf_snua          pfet_01v8_lvt      8     8  f_neg_up    f_pgate     vdd         vdd
+    xf_snub          pfet_01v8_lvt      8     8  f_neg_up    f_pgate     vdd         vdd
+    xf_fnua          pfet_01v8_lvt     32     4  vss         vcm         f_neg_up    f_neg_up
+    xf_fnub          pfet_01v8_lvt     32     4  vss         vcm         f_neg_up    f_neg_up
+    xf_fpda          nfet_01v8_lvt      3    18  vdd         vif         f_pos_down  f_pos_down
+    xf_fpdb          nfet_01v8_lvt      3    18  vdd         vif         f_pos_down  f_pos_down
+    xf_spda          nfet_01v8_lvt      4    16  f_pos_down  ibf         vss         vss
+    xf_spdb          nfet_01v8_lvt      4    16  f_pos_down  ibf         vss         vss
+    xf_fnda          nfet_01v8_lvt      3    18  vdd         vcm         f_neg_down  f_neg_down
+    xf_fndb          nfet_01v8_lvt      3    18  vdd         vcm         f_neg_down  f_neg_down
+    xf_snda          nfet_01v8_lvt      4    16  f_neg_down  ibf         vss         vss
+    xf_sndb          nfet_01v8_lvt      4    16  f_neg_down  ibf         vss         vss
+    xf_dt1a          pfet_01v8_lvt   22.6     2  f_top1      f_top1      vdd         vdd
+    xf_dt1b          pfet_01v8_lvt   22.6     2  f_top1      f_top1      vdd         vdd
+    xf_n1a           nfet_01v8_lvt      2     8  f_top1      f_pos_up    f_mid1      f_mid1
+    xf_n1b           nfet_01v8_lvt      2     8  f_top1      f_pos_up    f_mid1      f_mid1
+    xf_n1c           nfet_01v8_lvt      2     8  f_top1      f_pos_up    f_mid1      f_mid1
+    xf_n1d           nfet_01v8_lvt      2     8  f_top1      f_pos_up    f_mid1      f_mid1
+    xf_r1            res_high_po_0p35  0.35    30  f_mid1      -           f_deg1      vss
+    xf_p1a           pfet_01v8_lvt      8     2  f_bot1      f_neg_down  f_deg1      f_deg1
+    xf_p1b           pfet_01v8_lvt      8     2  f_bot1      f_neg_down  f_deg1      f_deg1
+    xf_p1c           pfet_01v8_lvt      8     2  f_bot1      f_neg_down  f_deg1      f_deg1
+    xf_p1d           pfet_01v8_lvt      8     2  f_bot1      f_neg_down  f_deg1      f_deg1
+    xf_db1a          nfet_01v8_lvt      6   2.8  f_bot1      f_bot1      vss         vss
+    xf_db1b          nfet_01v8_lvt      6   2.8  f_bot1      f_bot1      vss         vss
+    xf_dt2a          pfet_01v8_lvt   22.6     2  f_top2      f_top2      vdd         vdd
+    xf_dt2b          pfet_01v8_lvt   22.6     2  f_top2      f_top2      vdd         vdd
+    xf_n2a           nfet_01v8_lvt      2     8  f_top2      f_neg_up    f_mid2      f_mid2
+    xf_n2b           nfet_01v8_lvt      2     8  f_top2      f_neg_up    f_mid2      f_mid2
+    xf_n2c           nfet_01v8_lvt      2     8  f_top2      f_neg_up    f_mid2      f_mid2
+    xf_n2d           nfet_01v8_lvt      2     8  f_top2      f_neg_up    f_mid2      f_mid2
+    xf_r2            res_high_po_0p35  0.35    30  f_mid2      -           f_deg2      vss
+    xf_p2a           pfet_01v8_lvt      8     2  f_bot2      f_pos_down  f_deg2      f_deg2
+    xf_p2b           pfet_01v8_lvt      8     2  f_bot2      f_pos_down  f_deg2      f_deg2
+    xf_p2c           pfet_01v8_lvt      8     2  f_bot2      f_pos_down  f_deg2      f_deg2
+    xf_p2d           pfet_01v8_lvt      8     2  f_bot2      f_pos_down  f_deg2      f_deg2
+    xf_db2a          nfet_01v8_lvt      6   2.8  f_bot2      f_bot2      vss         vss
+    xf_db2b          nfet_01v8_lvt      6   2.8  f_bot2      f_bot2      vss         vss
+    xf_osa           pfet_01v8_lvt   22.6     2  f_src       f_top1      vdd         vdd
+    xf_osb           pfet_01v8_lvt   22.6     2  f_src       f_top1      vdd         vdd
+    xf_osc           pfet_01v8_lvt   22.6     2  f_src       f_top1      vdd         vdd
+    xf_osd           pfet_01v8_lvt   22.6     2  f_src       f_top1      vdd         vdd
     xf_oc            pfet_01v8_lvt      4   0.5  vq          vcp         f_src       f_src
     xf_nc            nfet_01v8_lvt      2   0.5  vq          vcn         f_sink      vss
-    xf_nsa           nfet_01v8_lvt      3   1.4  f_sink      f_bot2      vss         vss
-    xf_nsb           nfet_01v8_lvt      3   1.4  f_sink      f_bot2      vss         vss
-    xf_nsc           nfet_01v8_lvt      3   1.4  f_sink      f_bot2      vss         vss
+    xf_nsa           nfet_01v8_lvt      6   2.8  f_sink      f_bot2      vss         vss
+    xf_nsb           nfet_01v8_lvt      6   2.8  f_sink      f_bot2      vss         vss
+    xf_nsc           nfet_01v8_lvt      6   2.8  f_sink      f_bot2      vss         vss
+    xf_nsd           nfet_01v8_lvt      6   2.8  f_sink      f_bot2      vss         vss
     xf_off_ibf       nfet_01v8       0.42  0.15  ibf         en_b        vss         vss
     xf_off_pos_up    nfet_01v8       0.42  0.15  f_pos_up    en_b        vss         vss
     xf_off_neg_up    nfet_01v8       0.42  0.15  f_neg_up    en_b        vss         vss
@@ -75,65 +83,73 @@ set devices {
     xf_off_neg_down  pfet_01v8       0.42  0.15  f_neg_down  en          vdd         vdd
     xf_off_top1      pfet_01v8       0.42  0.15  f_top1      en          vdd         vdd
     xf_off_top2      pfet_01v8       0.42  0.15  f_top2      en          vdd         vdd
-    xs_pina          nfet_01v8_lvt      1     4  ibs         ibs         vss         vss
-    xs_pinb          nfet_01v8_lvt      1     4  ibs         ibs         vss         vss
-    xs_pinc          nfet_01v8_lvt      1     4  ibs         ibs         vss         vss
-    xs_pind          nfet_01v8_lvt      1     4  ibs         ibs         vss         vss
-    xs_pine          nfet_01v8_lvt      1     4  ibs         ibs         vss         vss
-    xs_pinf          nfet_01v8_lvt      1     4  ibs         ibs         vss         vss
-    xs_ping          nfet_01v8_lvt      1     4  ibs         ibs         vss         vss
-    xs_pref          nfet_01v8_lvt      1     4  s_pgate     ibs         vss         vss
-    xs_pdio          pfet_01v8_lvt      4     4  s_pgate     s_pgate     vdd         vdd
-    xs_spua          pfet_01v8_lvt      4     4  s_pos_up    s_pgate     vdd         vdd
-    xs_spub          pfet_01v8_lvt      4     4  s_pos_up    s_pgate     vdd         vdd
-    xs_fpua          pfet_01v8_lvt      4     1  vss         vcm         s_pos_up    s_pos_up
-    xs_fpub          pfet_01v8_lvt      4     1  vss         vcm         s_pos_up    s_pos_up
-    xs_snua          pfet_01v8_lvt      4     4  s_neg_up    s_pgate     vdd         vdd
-    xs_snub          pfet_01v8_lvt      4     4  s_neg_up    s_pgate     vdd         vdd
-    xs_fnua          pfet_01v8_lvt      4     1  vss         vq          s_neg_up    s_neg_up
-    xs_fnub          pfet_01v8_lvt      4     1  vss         vq          s_neg_up    s_neg_up
-    xs_fpda          nfet_01v8_lvt      1     4  vdd         vcm         s_pos_down  s_pos_down
-    xs_fpdb          nfet_01v8_lvt      1     4  vdd         vcm         s_pos_down  s_pos_down
-    xs_spda          nfet_01v8_lvt      1     4  s_pos_down  ibs         vss         vss
-    xs_spdb          nfet_01v8_lvt      1     4  s_pos_down  ibs         vss         vss
-    xs_fnda          nfet_01v8_lvt      1     4  vdd         vq          s_neg_down  s_neg_down
-    xs_fndb          nfet_01v8_lvt      1     4  vdd         vq          s_neg_down  s_neg_down
-    xs_snda          nfet_01v8_lvt      1     4  s_neg_down  ibs         vss         vss
-    xs_sndb          nfet_01v8_lvt      1     4  s_neg_down  ibs         vss         vss
-    xs_dt1a          pfet_01v8_lvt     16   1.4  s_top1      s_top1      vdd         vdd
-    xs_dt1b          pfet_01v8_lvt     16   1.4  s_top1      s_top1      vdd         vdd
-    xs_n1a           nfet_01v8_lvt      1     4  s_top1      s_pos_up    s_mid1      s_mid1
-    xs_n1b           nfet_01v8_lvt      1     4  s_top1      s_pos_up    s_mid1      s_mid1
-    xs_n1c           nfet_01v8_lvt      1     4  s_top1      s_pos_up    s_mid1      s_mid1
-    xs_n1d           nfet_01v8_lvt      1     4  s_top1      s_pos_up    s_mid1      s_mid1
-    xs_r1            res_high_po_0p35  0.35    12  s_mid1      -           s_deg1      vss
-    xs_p1a           pfet_01v8_lvt      4     1  s_bot1      s_neg_down  s_deg1      s_deg1
-    xs_p1b           pfet_01v8_lvt      4     1  s_bot1      s_neg_down  s_deg1      s_deg1
-    xs_p1c           pfet_01v8_lvt      4     1  s_bot1      s_neg_down  s_deg1      s_deg1
-    xs_p1d           pfet_01v8_lvt      4     1  s_bot1      s_neg_down  s_deg1      s_deg1
-    xs_db1a          nfet_01v8_lvt      3   1.4  s_bot1      s_bot1      vss         vss
-    xs_db1b          nfet_01v8_lvt      3   1.4  s_bot1      s_bot1      vss         vss
-    xs_dt2a          pfet_01v8_lvt     16   1.4  s_top2      s_top2      vdd         vdd
-    xs_dt2b          pfet_01v8_lvt     16   1.4  s_top2      s_top2      vdd         vdd
-    xs_n2a           nfet_01v8_lvt      1     4  s_top2      s_neg_up    s_mid2      s_mid2
-    xs_n2b           nfet_01v8_lvt      1     4  s_top2      s_neg_up    s_mid2      s_mid2
-    xs_n2c           nfet_01v8_lvt      1     4  s_top2      s_neg_up    s_mid2      s_mid2
-    xs_n2d           nfet_01v8_lvt      1     4  s_top2      s_neg_up    s_mid2      s_mid2
-    xs_r2            res_high_po_0p35  0.35    12  s_mid2      -           s_deg2      vss
-    xs_p2a           pfet_01v8_lvt      4     1  s_bot2      s_pos_down  s_deg2      s_deg2
-    xs_p2b           pfet_01v8_lvt      4     1  s_bot2      s_pos_down  s_deg2      s_deg2
-    xs_p2c           pfet_01v8_lvt      4     1  s_bot2      s_pos_down  s_deg2      s_deg2
-    xs_p2d           pfet_01v8_lvt      4     1  s_bot2      s_pos_down  s_deg2      s_deg2
-    xs_db2a          nfet_01v8_lvt      3   1.4  s_bot2      s_bot2      vss         vss
-    xs_db2b          nfet_01v8_lvt      3   1.4  s_bot2      s_bot2      vss         vss
-    xs_osa           pfet_01v8_lvt     16   1.4  s_src       s_top1      vdd         vdd
-    xs_osb           pfet_01v8_lvt     16   1.4  s_src       s_top1      vdd         vdd
-    xs_osc           pfet_01v8_lvt     16   1.4  s_src       s_top1      vdd         vdd
+    xs_pina          nfet_01v8_lvt      4    16  ibs         ibs         vss         vss
+    xs_pinb          nfet_01v8_lvt      4    16  ibs         ibs         vss         vss
+    xs_pinc          nfet_01v8_lvt      4    16  ibs         ibs         vss         vss
+    xs_pind          nfet_01v8_lvt      4    16  ibs         ibs         vss         vss
+    xs_pine          nfet_01v8_lvt      4    16  ibs         ibs         vss         vss
+    xs_pinf          nfet_01v8_lvt      4    16  ibs         ibs         vss         vss
+    xs_ping          nfet_01v8_lvt      4    16  ibs         ibs         vss         vss
+    xs_prefa         nfet_01v8_lvt      4    16  s_pgate     ibs         s_prefm     vss
+    xs_prefb         nfet_01v8_lvt      4    16  s_pgate     ibs         s_prefm     vss
+    xs_prefc         nfet_01v8_lvt      4    16  s_prefm     ibs         vss         vss
+    xs_prefd         nfet_01v8_lvt      4    16  s_prefm     ibs         vss         vss
+    xs_pdioa         pfet_01v8_lvt      8     8  s_pgate     s_pgate     s_pdiom     vdd
+    xs_pdiob         pfet_01v8_lvt      8     8  s_pgate     s_pgate     s_pdiom     vdd
+    xs_pdioc         pfet_01v8_lvt      8     8  s_pdiom     s_pgate     vdd         vdd
+    xs_pdiod         pfet_01v8_lvt      8     8  s_pdiom     s_pgate     vdd         vdd
+    xs_spua          pfet_01v8_lvt      8     8  s_pos_up    s_pgate     vdd         vdd
+    xs_spub          pfet_01v8_lvt      8     8  s_pos_up    s_pgate     vdd         vdd
+    xs_fpua          pfet_01v8_lvt     32     4  vss         vcm         s_pos_up    s_pos_up
+    xs_fpub          pfet_01v8_lvt     32     4  vss         vcm         s_pos_up    s_pos_up
+    xs_snua          pfet_01v8_lvt      8     8  s_neg_up    s_pgate     vdd         vdd
+    xs_snub          pfet_01v8_lvt      8     8  s_neg_up    s_pgate     vdd         vdd
+    xs_fnua          pfet_01v8_lvt     32     4  vss         vq          s_neg_up    s_neg_up
+    xs_fnub          pfet_01v8_lvt     32     4  vss         vq          s_neg_up    s_neg_up
+    xs_fpda          nfet_01v8_lvt      3    18  vdd         vcm         s_pos_down  s_pos_down
+    xs_fpdb          nfet_01v8_lvt      3    18  vdd         vcm         s_pos_down  s_pos_down
+    xs_spda          nfet_01v8_lvt      4    16  s_pos_down  ibs         vss         vss
+    xs_spdb          nfet_01v8_lvt      4    16  s_pos_down  ibs         vss         vss
+    xs_fnda          nfet_01v8_lvt      3    18  vdd         vq          s_neg_down  s_neg_down
+    xs_fndb          nfet_01v8_lvt      3    18  vdd         vq          s_neg_down  s_neg_down
+    xs_snda          nfet_01v8_lvt      4    16  s_neg_down  ibs         vss         vss
+    xs_sndb          nfet_01v8_lvt      4    16  s_neg_down  ibs         vss         vss
+    xs_dt1a          pfet_01v8_lvt   22.6     2  s_top1      s_top1      vdd         vdd
+    xs_dt1b          pfet_01v8_lvt   22.6     2  s_top1      s_top1      vdd         vdd
+    xs_n1a           nfet_01v8_lvt      2     8  s_top1      s_pos_up    s_mid1      s_mid1
+    xs_n1b           nfet_01v8_lvt      2     8  s_top1      s_pos_up    s_mid1      s_mid1
+    xs_n1c           nfet_01v8_lvt      2     8  s_top1      s_pos_up    s_mid1      s_mid1
+    xs_n1d           nfet_01v8_lvt      2     8  s_top1      s_pos_up    s_mid1      s_mid1
+    xs_r1            res_high_po_0p35  0.35    30  s_mid1      -           s_deg1      vss
+    xs_p1a           pfet_01v8_lvt      8     2  s_bot1      s_neg_down  s_deg1      s_deg1
+    xs_p1b           pfet_01v8_lvt      8     2  s_bot1      s_neg_down  s_deg1      s_deg1
+    xs_p1c           pfet_01v8_lvt      8     2  s_bot1      s_neg_down  s_deg1      s_deg1
+    xs_p1d           pfet_01v8_lvt      8     2  s_bot1      s_neg_down  s_deg1      s_deg1
+    xs_db1a          nfet_01v8_lvt      6   2.8  s_bot1      s_bot1      vss         vss
+    xs_db1b          nfet_01v8_lvt      6   2.8  s_bot1      s_bot1      vss         vss
+    xs_dt2a          pfet_01v8_lvt   22.6     2  s_top2      s_top2      vdd         vdd
+    xs_dt2b          pfet_01v8_lvt   22.6     2  s_top2      s_top2      vdd         vdd
+    xs_n2a           nfet_01v8_lvt      2     8  s_top2      s_neg_up    s_mid2      s_mid2
+    xs_n2b           nfet_01v8_lvt      2     8  s_top2      s_neg_up    s_mid2      s_mid2
+    xs_n2c           nfet_01v8_lvt      2     8  s_top2      s_neg_up    s_mid2      s_mid2
+    xs_n2d           nfet_01v8_lvt      2     8  s_top2      s_neg_up    s_mid2      s_mid2
+    xs_r2            res_high_po_0p35  0.35    30  s_mid2      -           s_deg2      vss
+    xs_p2a           pfet_01v8_lvt      8     2  s_bot2      s_pos_down  s_deg2      s_deg2
+    xs_p2b           pfet_01v8_lvt      8     2  s_bot2      s_pos_down  s_deg2      s_deg2
+    xs_p2c           pfet_01v8_lvt      8     2  s_bot2      s_pos_down  s_deg2      s_deg2
+    xs_p2d           pfet_01v8_lvt      8     2  s_bot2      s_pos_down  s_deg2      s_deg2
+    xs_db2a          nfet_01v8_lvt      6   2.8  s_bot2      s_bot2      vss         vss
+    xs_db2b          nfet_01v8_lvt      6   2.8  s_bot2      s_bot2      vss         vss
+    xs_osa           pfet_01v8_lvt   22.6     2  s_src       s_top1      vdd         vdd
+    xs_osb           pfet_01v8_lvt   22.6     2  s_src       s_top1      vdd         vdd
+    xs_osc           pfet_01v8_lvt   22.6     2  s_src       s_top1      vdd         vdd
+    xs_osd           pfet_01v8_lvt   22.6     2  s_src       s_top1      vdd         vdd
     xs_oc            pfet_01v8_lvt      4   0.5  vi          vcp         s_src       s_src
     xs_nc            nfet_01v8_lvt      2   0.5  vi          vcn         s_sink      vss
-    xs_nsa           nfet_01v8_lvt      3   1.4  s_sink      s_bot2      vss         vss
-    xs_nsb           nfet_01v8_lvt      3   1.4  s_sink      s_bot2      vss         vss
-    xs_nsc           nfet_01v8_lvt      3   1.4  s_sink      s_bot2      vss         vss
+    xs_nsa           nfet_01v8_lvt      6   2.8  s_sink      s_bot2      vss         vss
+    xs_nsb           nfet_01v8_lvt      6   2.8  s_sink      s_bot2      vss         vss
+    xs_nsc           nfet_01v8_lvt      6   2.8  s_sink      s_bot2      vss         vss
+    xs_nsd           nfet_01v8_lvt      6   2.8  s_sink      s_bot2      vss         vss
     xs_off_ibs       nfet_01v8       0.42  0.15  ibs         en_b        vss         vss
     xs_off_pos_up    nfet_01v8       0.42  0.15  s_pos_up    en_b        vss         vss
     xs_off_neg_up    nfet_01v8       0.42  0.15  s_neg_up    en_b        vss         vss
@@ -144,53 +160,56 @@ set devices {
     xs_off_neg_down  pfet_01v8       0.42  0.15  s_neg_down  en          vdd         vdd
     xs_off_top1      pfet_01v8       0.42  0.15  s_top1      en          vdd         vdd
     xs_off_top2      pfet_01v8       0.42  0.15  s_top2      en          vdd         vdd
-    xbcp_src         nfet_01v8_lvt      1     4  vcp         ibf         vss         vss
-    xbcp_bot         pfet_01v8_lvt     16   1.4  bcp_mid     bcp_mid     vdd         vdd
+    xbcp_src         nfet_01v8_lvt      4    16  vcp         ibf         vss         vss
+    xbcp_bot         pfet_01v8_lvt   22.6     2  bcp_mid     bcp_mid     vdd         vdd
     xbcp_top         pfet_01v8_lvt      1   0.5  vcp         vcp         bcp_mid     bcp_mid
-    xbcn_src         pfet_01v8_lvt      4     4  vcn         f_pgate     vdd         vdd
+    xbcn_src         pfet_01v8_lvt      8     8  vcn         f_pgate     vdd         vdd
     xbcn_top         nfet_01v8_lvt      1   0.5  vcn         vcn         bcn_mid     vss
-    xbcn_bot         nfet_01v8_lvt      3   1.4  bcn_mid     bcn_mid     vss         vss
+    xbcn_bot         nfet_01v8_lvt      6   2.8  bcn_mid     bcn_mid     vss         vss
     xbcp_off         pfet_01v8       0.42  0.15  vcp         en          vdd         vdd
     xbcn_off         nfet_01v8       0.42  0.15  vcn         en_b        vss         vss
-    xcc              cap_mim_m3_1   11.619 11.619  vif         -           vq          -
-    xdum_f1a         nfet_01v8_lvt      1     4  vss         vss         vss         vss
-    xdum_f1b         nfet_01v8_lvt      1     4  vss         vss         vss         vss
-    xdum_s1a         nfet_01v8_lvt      1     4  vss         vss         vss         vss
-    xdum_s1b         nfet_01v8_lvt      1     4  vss         vss         vss         vss
-    xdum_s1c         nfet_01v8_lvt      1     4  vss         vss         vss         vss
-    xdum_f2a         pfet_01v8_lvt      4     4  vdd         vdd         vdd         vdd
-    xdum_f2b         pfet_01v8_lvt      4     4  vdd         vdd         vdd         vdd
-    xdum_s2a         pfet_01v8_lvt      4     4  vdd         vdd         vdd         vdd
-    xdum_s2b         pfet_01v8_lvt      4     4  vdd         vdd         vdd         vdd
-    xdum_s2c         pfet_01v8_lvt      4     4  vdd         vdd         vdd         vdd
-    xdum_f5a         pfet_01v8_lvt     16   1.4  vdd         vdd         vdd         vdd
-    xdum_f5b         pfet_01v8_lvt     16   1.4  vdd         vdd         vdd         vdd
-    xdum_s5a         pfet_01v8_lvt     16   1.4  vdd         vdd         vdd         vdd
-    xdum_s5b         pfet_01v8_lvt     16   1.4  vdd         vdd         vdd         vdd
-    xdum_s5c         pfet_01v8_lvt     16   1.4  vdd         vdd         vdd         vdd
-    xdum_f6a         nfet_01v8_lvt      3   1.4  vss         vss         vss         vss
-    xdum_f6b         nfet_01v8_lvt      3   1.4  vss         vss         vss         vss
-    xdum_s6a         nfet_01v8_lvt      3   1.4  vss         vss         vss         vss
-    xdum_s6b         nfet_01v8_lvt      3   1.4  vss         vss         vss         vss
-    xdum_s6c         nfet_01v8_lvt      3   1.4  vss         vss         vss         vss
+    xcca             cap_mim_m3_1    18.5  18.5  vi          -           vq          -
+    xccb             cap_mim_m3_1    18.5  18.5  vi          -           vq          -
+    xcsa             cap_mim_m3_1      21    21  s_top1      -           vq          -
+    xcsb             cap_mim_m3_1      21    21  s_bot2      -           vq          -
+    xdum_f1a         nfet_01v8_lvt      4    16  vss         vss         vss         vss
+    xdum_f1b         nfet_01v8_lvt      4    16  vss         vss         vss         vss
+    xdum_s1a         nfet_01v8_lvt      4    16  vss         vss         vss         vss
+    xdum_s1b         nfet_01v8_lvt      4    16  vss         vss         vss         vss
+    xdum_s1c         nfet_01v8_lvt      4    16  vss         vss         vss         vss
+    xdum_f2a         pfet_01v8_lvt      8     8  vdd         vdd         vdd         vdd
+    xdum_f2b         pfet_01v8_lvt      8     8  vdd         vdd         vdd         vdd
+    xdum_s2a         pfet_01v8_lvt      8     8  vdd         vdd         vdd         vdd
+    xdum_s2b         pfet_01v8_lvt      8     8  vdd         vdd         vdd         vdd
+    xdum_s2c         pfet_01v8_lvt      8     8  vdd         vdd         vdd         vdd
+    xdum_f5a         pfet_01v8_lvt   22.6     2  vdd         vdd         vdd         vdd
+    xdum_f5b         pfet_01v8_lvt   22.6     2  vdd         vdd         vdd         vdd
+    xdum_s5a         pfet_01v8_lvt   22.6     2  vdd         vdd         vdd         vdd
+    xdum_s5b         pfet_01v8_lvt   22.6     2  vdd         vdd         vdd         vdd
+    xdum_s5c         pfet_01v8_lvt   22.6     2  vdd         vdd         vdd         vdd
+    xdum_f6a         nfet_01v8_lvt      6   2.8  vss         vss         vss         vss
+    xdum_f6b         nfet_01v8_lvt      6   2.8  vss         vss         vss         vss
+    xdum_s6a         nfet_01v8_lvt      6   2.8  vss         vss         vss         vss
+    xdum_s6b         nfet_01v8_lvt      6   2.8  vss         vss         vss         vss
+    xdum_s6c         nfet_01v8_lvt      6   2.8  vss         vss         vss         vss
 }
 
 # Placement rows, bottom to top. Each row lists the gmF slots from the outer edge in to the
 # spine bundle; gmS takes the mirror slot, with xs_ for xf_ unless the partner list says otherwise.
 set rows {
-    {xdum_f1a xf_pina xf_spda xf_pinb xf_snda xf_pinc xf_pref xf_pind xf_sndb xf_pine xf_spdb xf_pinf xbcp_src xf_ping xdum_f1b xf_off_ibf}
-    {xdum_f6a xf_db1a xf_nsa xf_db2a xf_nsb xf_db2b xf_nsc xf_db1b xbcn_bot xdum_f6b xf_nc xbcn_top xf_off_bot1 xf_off_bot2 xbcn_off}
+    {xdum_f1a xf_pina xf_prefa xf_pinb xf_spda xf_pinc xf_prefb xf_pind xf_snda xbcp_src xf_sndb xf_pine xf_prefc xf_pinf xf_spdb xf_ping xf_prefd xdum_f1b xf_off_ibf}
+    {xdum_f6a xf_db1a xf_nsa xf_db2a xf_nsb xf_nsc xf_db2b xf_nsd xf_db1b xbcn_bot xdum_f6b xf_nc xbcn_top xf_off_bot1 xf_off_bot2 xbcn_off}
     {xf_fpda xf_fpdb xf_fnda xf_fndb xf_n1a xf_n1b xf_n1c xf_n1d xf_n2a xf_n2b xf_n2c xf_n2d}
-    {xf_r1 xf_r2 xf_fpua xf_fpub xf_fnua xf_fnub xf_p1a xf_p1b xf_p1c xf_p1d xf_p2a xf_p2b xf_p2c xf_p2d xf_oc xbcp_top xf_off_pos_up xf_off_neg_up xf_off_pos_down xf_off_neg_down xbcp_off}
-    {xdum_f2a xf_spua xf_snua xf_pdio xf_snub xf_spub xbcn_src xdum_f2b xf_off_pgate}
-    {xdum_f5a xf_dt2a xf_osa xf_dt1a xf_osb xf_dt1b xf_osc xf_dt2b xbcp_bot xdum_f5b xf_off_top1 xf_off_top2 xcc}
+    {xf_r1 xf_r2 xf_fpua xf_fpub xf_fnua xf_fnub xf_p1a xf_p1b xf_p1c xf_p1d xf_p2a xf_p2b xf_p2c xf_p2d xf_oc xbcp_top xf_off_pos_up xf_off_neg_up xf_off_pos_down xf_off_neg_down xbcp_off xf_off_pgate}
+    {xdum_f2a xf_spua xf_pdioa xf_snua xf_pdiob xbcn_src xf_pdioc xf_snub xf_pdiod xf_spub xdum_f2b}
+    {xdum_f5a xf_dt2a xf_osa xf_dt1a xf_osb xf_osc xf_dt1b xf_osd xf_dt2b xbcp_bot xdum_f5b xf_off_top1 xf_off_top2 xcca xccb}
 }
 set partners {
     xdum_f1a xdum_s1a  xdum_f1b xdum_s1b  xbcp_src xdum_s1c  xf_off_ibf xs_off_ibs
     xdum_f6a xdum_s6a  xdum_f6b xdum_s6b  xbcn_bot xdum_s6c  xbcn_top xen_n  xbcn_off -
     xbcp_top xen_p  xbcp_off -
     xdum_f2a xdum_s2a  xdum_f2b xdum_s2b  xbcn_src xdum_s2c
-    xdum_f5a xdum_s5a  xdum_f5b xdum_s5b  xbcp_bot xdum_s5c  xcc -
+    xdum_f5a xdum_s5a  xdum_f5b xdum_s5b  xbcp_bot xdum_s5c  xcca xcsa  xccb xcsb
 }
 set ports {vdd vss vi vq vif vcm ibf ibs en}
 
@@ -260,6 +279,10 @@ proc kind {name} {
     if {[string match pfet* $model]} { return pfet }
     return nfet
 }
+# Devices with gates longer than wide are turned a quarter turn, so long gates stack in height
+proc rotated {name} {
+    expr {[kind $name] in {nfet pfet} && [field $name l] > [field $name w]}
+}
 proc isolated {name} {
     expr {$name ne "-" && [kind $name] eq "nfet" && [field $name b] ne "vss"}
 }
@@ -269,6 +292,11 @@ proc outline {name} {
     if {$name eq "-"} { return {0 0 0} }
     set w [expr {round([field $name w] * 1000)}]
     set l [expr {round([field $name l] * 1000)}]
+    if {[rotated $name]} {
+        set well [expr {[kind $name] eq "pfet" ? 180 : 0}]
+        set ry [expr {$w / 2 + ([kind $name] eq "nfet" ? 870 : 915) + $well}]
+        return [list $ry $ry [expr {$l / 2 + 800 + $well}]]
+    }
     switch [kind $name] {
         nfet { set rx [expr {$l / 2 + 800}]; return [list $rx [expr {$rx + 740}] [expr {$w / 2 + 870}]] }
         pfet { set rx [expr {$l / 2 + 800}]; return [list [expr {$rx + 180}] [expr {$rx + 740}] [expr {$w / 2 + 1095}]] }
@@ -283,6 +311,22 @@ proc terminals {name cx cy side} {
     set w [expr {round([field $name w] * 1000)}]
     set l [expr {round([field $name l] * 1000)}]
     set result {}
+    if {[rotated $name]} {
+        # Drain and source run across the top and bottom, and the gate pads down the sides
+        set ry [expr {$w / 2 + ([kind $name] eq "nfet" ? 870 : 915)}]
+        set end [expr {$l / 2 + 145}]
+        set sx [expr {$cx - $side * $w / 4}]
+        set dx [expr {$cx + $side * $w / 4}]
+        set gx [expr {$cx + $side * ($w / 2 + ([kind $name] eq "nfet" ? 160 : 205) + 115)}]
+        set bx [expr {$cx - $side * ($ry - 85)}]
+        via1 $sx [expr {$cy - $end}]
+        via1 $dx [expr {$cy + $end}]
+        via1 $gx $cy
+        mcon $bx $cy
+        via1 $bx $cy
+        return [list [list [field $name s] $sx [expr {$cy - $end}]] [list [field $name d] $dx [expr {$cy + $end}]] \
+            [list [field $name g] $gx $cy] [list [field $name b] $bx $cy]]
+    }
     switch [kind $name] {
         nfet - pfet {
             set rx [expr {$l / 2 + 800}]
@@ -336,7 +380,7 @@ proc move_centre {cx cy} {
     select clear
 }
 
-proc place {name cx cy} {
+proc place {name cx cy {side 1}} {
     lappend ::placed_names $name
     set model [field $name model]
     box 0 0 0 0
@@ -346,6 +390,8 @@ proc place {name cx cy} {
         default { magic::gencell sky130::sky130_fd_pr__$model $name w [field $name w] l [field $name l] nf 1 m 1 }
     }
     select cell $name
+    if {[rotated $name]} { rotate 90 }
+    if {[kind $name] eq "cap" && $side < 0} { sideways }
     move_centre $cx $cy
 }
 
@@ -447,7 +493,7 @@ foreach row $rows nets $row_nets {
         set twin [partner $name]
         lassign [outline $name] fl fr fh
         lassign [outline $twin] sl sr sh
-        lappend slots [list $name $twin [expr {max($fl, $sr)}] [expr {max($fr, $sl)}]]
+        lappend slots [list $name $twin [expr {max($fl, $sl)}] [expr {max($fr, $sr)}]]
         set half [expr {max($half, $fh, $sh)}]
         if {[isolated $name]} { set iso_row 1 }
     }
@@ -481,8 +527,12 @@ foreach row $rows nets $row_nets {
             lappend blocked [list [expr {$cx - $l}] [expr {$cx + $r}] [expr {$cy - $h}] [expr {$cy + $h}]]
         }
         if {$twin ne "-"} {
-            place $twin [expr {-$cx}] $cy
+            place $twin [expr {-$cx}] $cy -1
             set terms [concat $terms [terminals $twin [expr {-$cx}] $cy -1]]
+            if {[kind $twin] eq "cap"} {
+                lassign [outline $twin] l r h
+                lappend blocked [list [expr {-$cx - $r}] [expr {-$cx + $l}] [expr {$cy - $h}] [expr {$cy + $h}]]
+            }
         }
     }
 
