@@ -217,6 +217,10 @@ set ports {vdd vss vi vq vif vcm ibf ibs en}
 # Nets that carry no signal: they go between signal tracks and spines as shields
 set quiet {vdd vss ibf ibs f_pgate s_pgate vcp vcn bcp_mid bcn_mid en en_b}
 
+# Follower outputs and mirror gates, where a few fF of wire cost most phase: lowest tracks first
+set urgent {f_pos_up f_pos_down f_top1 f_bot2 f_src f_neg_up f_neg_down f_top2 f_bot1 f_sink
+    s_pos_up s_pos_down s_top1 s_bot2 s_src s_neg_up s_neg_down s_top2 s_bot1 s_sink}
+
 # Timing capacitor array: unit side, and the inner columns from left to right (C1 or C2) inside
 # a ring of dummies. Each column holds one capacitor, so no top plate wire crosses the other.
 set unit_um 25
@@ -314,19 +318,25 @@ proc terminals {name cx cy side} {
     set result {}
     if {[rotated $name]} {
         # Drain and source run across the top and bottom, and the gate pads down the sides
+        # Put the more sensitive of drain and source on the top strip, where its stub is short
         set ry [expr {$w / 2 + ([kind $name] eq "nfet" ? 870 : 915)}]
         set end [expr {$l / 2 + 145}]
+        set upper [field $name d]
+        set lower [field $name s]
+        if {$lower in $::urgent && $upper ni $::urgent} { lassign [list $upper $lower] lower upper }
         set sx [expr {$cx - $side * $w / 4}]
         set dx [expr {$cx + $side * $w / 4}]
         set gx [expr {$cx + $side * ($w / 2 + ([kind $name] eq "nfet" ? 160 : 205) + 115)}]
         set bx [expr {$cx - $side * ($ry - 85)}]
+        set by [expr {$cy + $l / 2 + 400}]
         via1 $sx [expr {$cy - $end}]
         via1 $dx [expr {$cy + $end}]
-        via1 $gx $cy
-        mcon $bx $cy
-        via1 $bx $cy
-        return [list [list [field $name s] $sx [expr {$cy - $end}]] [list [field $name d] $dx [expr {$cy + $end}]] \
-            [list [field $name g] $gx $cy] [list [field $name b] $bx $cy]]
+        set gy [expr {$cy + max($l / 2 - 200, 0)}]
+        via1 $gx $gy
+        mcon $bx $by
+        via1 $bx $by
+        return [list [list $lower $sx [expr {$cy - $end}]] [list $upper $dx [expr {$cy + $end}]] \
+            [list [field $name g] $gx $gy] [list [field $name b] $bx $by]]
     }
     switch [kind $name] {
         nfet - pfet {
@@ -336,16 +346,18 @@ proc terminals {name cx cy side} {
             set dx [expr {$cx + $side * ($l / 2 + 145)}]
             set gx [expr {$cx + $side * ($rx + 600)}]
             set bx [expr {$cx - $side * ($rx - 85)}]
-            via1 $sx $cy
-            via1 $dx $cy
+            set top [expr {$cy + $w / 2 - 160}]
+            set by [expr {$cy + $w / 2 + ([kind $name] eq "nfet" ? 470 : 515)}]
+            via1 $sx $top
+            via1 $dx $top
             rect m1 $cx [expr {$cy + $gate_y - 115}] [expr {$cx + $side * ($rx + 730)}] [expr {$cy + $gate_y + 115}]
             via1 $gx [expr {$cy + $gate_y}]
             # Grow the unused lower gate pad, which is under the metal1 minimum area on short gates
             rect m1 [expr {$cx - 145}] [expr {$cy - $gate_y + 115}] [expr {$cx + 145}] [expr {$cy - $gate_y - 175}]
-            mcon $bx $cy
-            via1 $bx $cy
-            lappend result [list [field $name s] $sx $cy] [list [field $name d] $dx $cy] \
-                [list [field $name g] $gx [expr {$cy + $gate_y}]] [list [field $name b] $bx $cy]
+            mcon $bx $by
+            via1 $bx $by
+            lappend result [list [field $name s] $sx $top] [list [field $name d] $dx $top] \
+                [list [field $name g] $gx [expr {$cy + $gate_y}]] [list [field $name b] $bx $by]
         }
         res {
             set end [expr {$l / 2 + 1000}]
@@ -456,6 +468,9 @@ proc interleave {nets} {
     set signals {}
     set shields {}
     foreach net $nets { if {$net in $::quiet} { lappend shields $net } else { lappend signals $net } }
+    set first {}
+    foreach net $::urgent { if {$net in $signals} { lappend first $net } }
+    set signals [concat $first [lmap net $signals { if {$net in $first} continue; set net }]]
     set result {}
     while {[llength $signals] || [llength $shields]} {
         if {[llength $signals]} { lappend result [lindex $signals 0]; set signals [lrange $signals 1 end] }
