@@ -496,6 +496,18 @@ foreach net $order {
 puts "vdta_core: [llength $order] spines in the bundle, [llength $local] over the devices"
 
 # Place the rows: gmF left of x = 0, gmS its mirror image
+# Rows that hold n-wells: a deep n-well must stand 4.5 um clear of them
+set row_wells {}
+foreach row $rows {
+    set wells 0
+    foreach name $row {
+        foreach member [list $name [partner $name]] {
+            if {$member ne "-" && ([kind $member] eq "pfet" || [isolated $member])} { set wells 1 }
+        }
+    }
+    lappend row_wells $wells
+}
+set row_index 0
 set placed_names {}
 set row_terms {}
 set row_tracks {}
@@ -513,8 +525,14 @@ foreach row $rows nets $row_nets {
         set half [expr {max($half, $fh, $sh)}]
         if {[isolated $name]} { set iso_row 1 }
     }
-    if {$iso_row} { set half [expr {$half + 1630 + 4600}] }
-    set cy [expr {$row_bottom + $half}]
+    set below 0
+    set above 0
+    if {$iso_row} {
+        set below [expr {1630 + ([lindex $row_wells [expr {$row_index - 1}]] eq "1" ? 4600 : 600)}]
+        set above [expr {1630 + ([lindex $row_wells [expr {$row_index + 1}]] eq "1" ? 4600 : 600)}]
+    }
+    set cy [expr {$row_bottom + $below + $half}]
+    incr row_index
 
     # Walk in from the bundle
     set x [expr {-$bundle_half - 3000}]
@@ -575,7 +593,7 @@ foreach row $rows nets $row_nets {
     }
 
     # Give each net of the row a metal3 track in the channel above it
-    set track_y [expr {$cy + $half + $channel_margin}]
+    set track_y [expr {$cy + $half + $above + $channel_margin}]
     set tracks {}
     foreach net [interleave $nets] {
         dict set tracks $net $track_y
