@@ -200,10 +200,10 @@ set rows {
     {xdum_f1a xf_pina xf_prefa xf_pinb xf_snda xf_pinc xf_prefb xf_pind xf_spda xbcp_src xf_spdb xf_pine xf_prefc xf_pinf xf_sndb xf_ping xf_prefd xdum_f1b xf_off_ibf}
     {xf_fpda xf_fpdb xf_fnda xf_fndb}
     {xdum_f6a xf_db1a xf_nsa xf_db2a xf_nsb xf_nsc xf_db2b xf_nsd xf_db1b xbcn_bot xdum_f6b xf_nc xbcn_top xf_off_bot1 xf_off_bot2 xbcn_off}
-    {xf_r1 xf_r2 xf_off_neg_up xf_fnua xf_fnub xf_fpua xf_fpub xf_off_pos_up xf_off_pos_down xf_p2a xf_p2b xf_p2c xf_p2d xf_p1a xf_p1b xf_p1c xf_p1d xf_off_neg_down xf_oc xbcp_top xbcp_off xf_off_pgate}
+    {xf_r1 xf_r2 xf_off_neg_up xf_fnua xf_fnub xf_fpua xf_fpub xf_off_pos_up xf_off_pos_down xf_p2a xf_p2b xf_p2c xf_p2d xf_p1a xf_p1b xf_p1c xf_p1d xf_off_neg_down xbcp_off xf_off_pgate}
     {xf_n1a xf_n1b xf_n1c xf_n1d xf_n2a xf_n2b xf_n2c xf_n2d}
     {xdum_f2a xf_snua xf_pdioa xf_spua xf_pdiob xbcn_src xf_pdioc xf_spub xf_pdiod xf_snub xdum_f2b}
-    {xdum_f5a xf_dt2a xf_osa xf_dt1a xf_osb xf_osc xf_dt1b xf_osd xf_dt2b xbcp_bot xdum_f5b xf_off_top1 xf_off_top2 xcca xccb}
+    {xdum_f5a xf_dt2a xf_osa xf_dt1a xf_osb xf_osc xf_dt1b xf_osd xf_dt2b xbcp_bot xdum_f5b xf_oc xbcp_top xf_off_top1 xf_off_top2 xcca xccb}
 }
 set partners {
     xdum_f1a xdum_s1a  xdum_f1b xdum_s1b  xbcp_src xdum_s1c  xf_off_ibf xs_off_ibs
@@ -528,8 +528,8 @@ foreach row $rows nets $row_nets {
     set below 0
     set above 0
     if {$iso_row} {
-        set below [expr {1630 + ([lindex $row_wells [expr {$row_index - 1}]] eq "1" ? 4600 : 600)}]
-        set above [expr {1630 + ([lindex $row_wells [expr {$row_index + 1}]] eq "1" ? 4600 : 600)}]
+        set below [expr {1230 + ([lindex $row_wells [expr {$row_index - 1}]] eq "1" ? 4600 : 600)}]
+        set above [expr {1230 + ([lindex $row_wells [expr {$row_index + 1}]] eq "1" ? 4600 : 600)}]
     }
     set cy [expr {$row_bottom + $below + $half}]
     incr row_index
@@ -585,10 +585,10 @@ foreach row $rows nets $row_nets {
         }
         foreach run $runs {
             lassign $run body x1 x2 h
-            set y1 [expr {$cy - $h - 1630}]
-            set y2 [expr {$cy + $h + 1630}]
-            lappend terms [isolate [expr {$x1 - 1630}] $y1 [expr {$x2 + 1630}] $y2]
-            lappend terms [isolate [expr {-$x2 - 1630}] $y1 [expr {-$x1 + 1630}] $y2]
+            set y1 [expr {$cy - $h - 1230}]
+            set y2 [expr {$cy + $h + 1230}]
+            lappend terms [isolate [expr {$x1 - 1230}] $y1 [expr {$x2 + 1230}] $y2]
+            lappend terms [isolate [expr {-$x2 - 1230}] $y1 [expr {-$x1 + 1230}] $y2]
         }
     }
 
