@@ -49,26 +49,30 @@ Figures here are from the amp_step bench (code 32, schematic), run alone with `s
 - Fix: the integrating capacitor went from 12.3 pF (78 by 78 um) to about 19 pF (97 by 97 um), which moves the zero from 0.99 to 0.64 kHz at tt, under a quarter of the 2.64 kHz crossover, while the proportional path keeps the crossover where it was. The amp_step bench then read 70.5 degrees at tt, 67.5 at slow and 68.0 at fast, and the AC bench 66.1 degrees at tt. Seven units in place of five in the proportional pair, tried at tt with the earlier bench, read 58.0 degrees against 59.6, and was not taken.
 
 ## Drawn core (vdta_core)
-The drawn core holds the VDTA's transistors, its phase-lead capacitor and both timing capacitors. `make layout` draws it with `layout/vdta_core.tcl` into build/layout/vdta_core.gds, and `make layout-png` draws doc/vdta_core_layout.png from it outside CI. The script places the kit's generated devices from a table at its top (one row a device, with its size and its four nets) and a list of placement rows, so a change of size or of a connection is a change of one table row. Its schematic is spice/vdta_core.spice, which carries no wire estimates.
+The drawn core holds the VDTA's transistors, its phase-lead capacitors and both timing capacitors. `make layout` draws it with `layout/vdta_core.tcl` into build/layout/vdta_core.gds, and `make layout-png` draws doc/vdta_core_layout.png from it outside CI. The script places the kit's generated devices from a table at its top (one row a device, with its size and its four nets) and a list of placement rows, so a change of size or of a connection is a change of one table row. A device that the table holds and the rows do not place stops the build. The schematic is spice/vdta_core.spice, the VDTA netlist with its wire estimates taken out and the 32 capacitor units added.
 
 ![vdta_core layout](vdta_core_layout.png)
 
 The timing capacitors sit above the transistors as 32 units of 25 um square in an array of 8 columns and 4 rows inside a ring of 28 dummies. Each column holds one capacitor and the columns run C1, C2, C1, C2, C2, C1, C2, C1, so both share the array's centroid. A metal5 stripe runs down each column to the metal4 bus of its capacitor under the array, and every bottom plate joins one metal3 sheet at `vss`. The dummies' top plates are tied to their bottom plates.
 
-The transistors sit in six rows below the array: the input bias mirrors, the bottom output mirrors, the isolated n followers and series pairs, the p followers and degeneration pairs with the resistors, the p bias mirrors, and the top output mirrors with the phase-lead capacitor. gmF is drawn left of a central bundle of vertical metal2 spines and gmS is its mirror image on the right. Each unit mirror is interdigitated with its reference, with dummies at the ends of the rows. Every device has its own guard ring. An n device whose body is its source sits in an isolated p-well, one deep n-well for each body net with its n-well ring tied to `vdd`, and a p device whose body is not `vdd` has its own n-well. Each row's terminals rise on metal2 stubs to one metal3 track a net in the channel above the row. Ports and nets of both halves meet on metal2 spines in a central bundle, where the ports are labelled. A net of one half that spans several rows gets its own metal4 spine over its devices, near the middle of its terminals, and gmS takes the mirror of gmF's spine. Signal tracks and spines alternate with quiet ones (supplies, biases and enables).
+The transistors sit in seven rows below the array, from the bottom: the input bias mirror with its split references, the isolated n followers, the bottom output mirrors, the p followers and p pairs with the degeneration resistors, the isolated n pairs, the p bias mirror, and the top output mirrors with the output cascodes and the phase-lead capacitors. gmF is drawn left of a central bundle of vertical metal2 spines and gmS is its mirror image on the right. Each unit mirror is interdigitated with its reference, with dummies at the ends of the mirror rows. Devices whose gate is longer than it is wide are turned a quarter turn. Every device has its own guard ring. An n device whose body is its source sits in an isolated p-well, one deep n-well for each body net with its n-well ring tied to `vdd`, and a p device whose body is not `vdd` has its own n-well.
+
+Each row's terminals rise on metal2 stubs to one metal3 track a net in the channel above the row. Ports and nets of both halves meet on the central spines, where the ports are labelled. A net of one half that spans several rows gets its own metal4 spine over its devices, near the middle of its terminals, and gmS takes the mirror of gmF's spine. Signal tracks alternate with quiet ones (supplies, biases and enables). The follower outputs and the mirror gates take the lowest tracks, their vias sit at the top of each device, and on a turned device the more sensitive of drain and source takes the top strip. These rules come from the lag measurements below.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 92,947 um2 | `signoff run signoff/vdta_core.toml`, vdta_core.area_um2 |
-| wiring capacitance | 2,794 fF | same run, vdta_core.wiring_fF |
-| lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.79 / 90.68 / 90.86 deg | same run, core_phase bench on the extracted core |
-| lag on the schematic, tt | 90.29 deg | `signoff sim signoff/vdta_core.toml core_phase --corner tt --schematic` |
+| area | 107,598 um2 | `signoff run signoff/vdta_core.toml`, vdta_core.area_um2 |
+| wiring capacitance | 4,307 fF | same run, vdta_core.wiring_fF |
+| lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.86 / 90.26 / 91.42 deg | same run, core_phase bench on the extracted core |
+| lag on the schematic, tt / slow / fast | 90.17 / 89.59 / 90.70 deg | `signoff sim signoff/vdta_core.toml core_phase --corner CORNER --schematic` |
 
-The core_phase bench drives `vi` through 1 kOhm and `vif` from `vi` through 5 kOhm (the preset's gate), feeds the biases from 1.178 uA sources (the DAC at code 26, tt), and loads `vq` with 1 pF of gate. A servo on the drive's DC level holds `vq` at `vcm`. Because it moves `vi` and `vif` together, it leaves the ratio of `vq` to `vi` untouched.
+The core_phase bench drives `vi` through 1 kOhm and `vif` from `vi` through 5 kOhm (the preset's gate), feeds the biases from 1.178 uA sources (the DAC at code 26, tt), and loads `vq` with 1 pF of gate. A servo on the drive's DC level holds `vq` at `vcm`. Because it moves `vi` and `vif` together, it leaves the ratio of `vq` to `vi` untouched. With the preset's own transmission gate in place of the 5 kOhm, the lag moved by under 0.02 degrees. With `vcm` fed as the ladder feeds it (220 kOhm and 4 pF) in place of 10 kOhm and 20 pF, the lag rose by 0.08 degrees at tt and 0.10 at fast.
 
 Failures met while drawing:
 - Magic's `move by` did not take the x offset of a generated device ("Coordinate value cannot be parsed"), so the devices landed on one column. Devices are now moved with `move to`, from their lower-left corner.
 - The generator's lower gate pad on a 0.15 um gate (0.29 by 0.23 um) is under the metal1 minimum area, so Magic and KLayout both flagged met1.6. The script grows the unused pad. The n-tap of each deep n-well ring first failed li.5 and li.6, and the stacked via3 and via2 pads failed the metal3 minimum area. Both pads were enlarged.
-- With the generator's full metal4 top plates, the extraction added 1.1 pF from each of `vi` and `vq` to `vss`, because it counts metal4 over metal3 inside each unit in parallel with the MIM itself. Physically the MIM's own top plate shields that field. The plates' metal4 now covers a fifth of each unit (ccov 20), which leaves 0.35 to 0.39 pF on each node, most of it the stripes and buses.
-- The first array was a checkerboard, with two stripes a column, each crossing units of the other capacitor. The extraction gave 261 fF from `vi` to `vq`, and at tt the bench read a lag of 90.42 degrees where the same layout without that coupling read about 91.1. The array is now made of whole columns, which leaves 33 fF.
-- With every spine in the central bundle, the extracted core lagged 0.7 degrees more than the schematic at tt (90.96 against 90.29). Removing the wiring capacitance of one net at a time from the extracted netlist showed `f_pos_down`, `f_top1` and `f_pos_up` each worth 0.25 to 0.3 degrees and `f_bot2` and `f_src` about 0.1. The followers run at two units of the input mirror (about 0.34 uA), so their outputs have about 100 kOhm and a few tens of fF matter. Alternating quiet tracks with signal tracks and moving the off switches into the rows of their nets took off only 0.04 degrees. Local metal4 spines for the nets of one half took off 0.17 degrees more (90.79 at tt). A tighter deep n-well and another row order changed nothing measurable. What is left, about 0.5 degrees, comes from the follower outputs' own wiring (`f_pos_down` still 67 fF and 0.24 degrees).
+- With the generator's full metal4 top plates, the extraction added 1.1 pF from each of `vi` and `vq` to `vss`, because it counts metal4 over metal3 inside each unit in parallel with the MIM itself. Physically the MIM's own top plate shields that field. The plates' metal4 now covers a fifth of each unit (ccov 20).
+- The first array was a checkerboard, with two stripes a column, each crossing units of the other capacitor. The extraction gave 261 fF from `vi` to `vq`, which took about 0.7 degrees off the lag at tt (90.42 against about 91.1 with the coupling removed). The array is now made of whole columns.
+- On the first VDTA netlist, with every spine in the central bundle, the extracted core lagged 0.7 degrees more than the schematic at tt (90.96 against 90.29). Removing the wiring capacitance of one net at a time from the extracted netlist showed that the follower outputs (`f_pos_down`, `f_pos_up`) and the output mirror gates (`f_top1`, `f_bot2`) carry nearly all of it, because the followers run at about 0.34 uA and a few tens of fF matter there. Local metal4 spines took 0.17 degrees off.
+- The settled VDTA netlist has larger units, split mirror references and new phase-lead capacitors. Its gmS capacitors were first drawn with only their terminals mirrored, so the top plate's metal4 lead crossed the bottom plate's own metal4 strip, and LVS found `s_top1` and `s_bot2` on `vq`. The cells are now flipped. The slot widths then took the gmS twin's sides the wrong way round, which put two metal2 stubs 0.11 um apart beside those capacitors (met2.2).
+- On the settled netlist the first drawing lagged about 1.0 degree more than the schematic at every corner, so fast read 91.76 degrees against the limit of 91.5. Part of it is the wells, which the schematic does not hold: the n-wells of the p followers put about 49 fF from `f_pos_up` to `vss`, and the isolated p-well of the n followers about 37 fF from `f_pos_down` to `vdd`. The rest is wire. Splitting the isolated row so that the followers sit beside their sinks and the pairs beside their mirrors, clustering each follower's sink, source and off switch, giving those nets the lowest tracks and the shortest stubs, moving the output cascode into the output mirror row and tightening the deep n-well margin brought fast to 91.42 degrees. Wider track pitch (1.8 um) and plain alphabetical tracks both made it worse.
