@@ -66,7 +66,7 @@ Each row's terminals rise on metal2 stubs to one metal3 track a net in the chann
 | lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.86 / 90.26 / 91.42 deg | same run, core_phase bench on the extracted core |
 | lag on the schematic, tt / slow / fast | 90.17 / 89.59 / 90.70 deg | `signoff sim signoff/vdta_core.toml core_phase --corner CORNER --schematic` |
 
-The core_phase bench drives `vi` through 1 kOhm and `vif` from `vi` through 5 kOhm (the preset's gate), feeds the biases from 1.178 uA sources (the DAC at code 26, tt), and loads `vq` with 1 pF of gate. A servo on the drive's DC level holds `vq` at `vcm`. Because it moves `vi` and `vif` together, it leaves the ratio of `vq` to `vi` untouched. With the preset's own transmission gate in place of the 5 kOhm, the lag moved by under 0.02 degrees. With `vcm` fed as the ladder feeds it (220 kOhm and 4 pF) in place of 10 kOhm and 20 pF, the lag rose by 0.08 degrees at tt and 0.10 at fast.
+The core_phase bench drives `vi` through 1 kOhm and `vif` from `vi` through 5 kOhm (the preset's gate), feeds the biases from 1.178 uA sources (the DAC at code 26, tt), and loads `vq` with 1 pF of gate. A servo on the drive's DC level holds `vq` at `vcm`. Because it moves `vi` and `vif` together, it leaves the ratio of `vq` to `vi` untouched. On the final layout, the preset's own transmission gate in place of the 5 kOhm moves the lag by under 0.01 degrees. With `vcm` fed as the ladder feeds it (220 kOhm and 4 pF) in place of 10 kOhm and 20 pF, the lag rises by 0.11 degrees at tt and 0.13 at fast, to 91.55 degrees, over the row's limit. The bench keeps the stiffer source because the row judges the core's own lag, and ripple on `vcm` has its own share of the phase budget.
 
 Failures met while drawing:
 - Magic's `move by` did not take the x offset of a generated device ("Coordinate value cannot be parsed"), so the devices landed on one column. Devices are now moved with `move to`, from their lower-left corner.
