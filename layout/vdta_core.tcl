@@ -228,11 +228,11 @@ set column_caps {c1 c2 c1 c2 c2 c1 c2 c1}
 set array_rows 6
 
 # Spacings in nm
-set device_gap 1200
+set device_gap 900
 set well_gap 9600
 set track_pitch 800
 set spine_pitch 1000
-set channel_margin 700
+set channel_margin 500
 
 set out build/layout
 file mkdir $out
