@@ -61,9 +61,9 @@ Each row's terminals rise on metal2 stubs to one metal3 track a net in the chann
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 107,598 um2 | `signoff run signoff/vdta_core.toml`, vdta_core.area_um2 |
-| wiring capacitance | 4,307 fF | same run, vdta_core.wiring_fF |
-| lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.86 / 90.26 / 91.42 deg | same run, core_phase bench on the extracted core |
+| area | 103,418 um2 | `signoff run signoff/vdta_core.toml`, vdta_core.area_um2 |
+| wiring capacitance | 4,257 fF | same run, vdta_core.wiring_fF |
+| lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.85 / 90.26 / 91.41 deg | same run, core_phase bench on the extracted core |
 | lag on the schematic, tt / slow / fast | 90.17 / 89.59 / 90.70 deg | `signoff sim signoff/vdta_core.toml core_phase --corner CORNER --schematic` |
 
 The core_phase bench drives `vi` through 1 kOhm and `vif` from `vi` through 5 kOhm (the preset's gate), feeds the biases from 1.178 uA sources (the DAC at code 26, tt), and loads `vq` with 1 pF of gate. A servo on the drive's DC level holds `vq` at `vcm`. Because it moves `vi` and `vif` together, it leaves the ratio of `vq` to `vi` untouched. On the final layout, the preset's own transmission gate in place of the 5 kOhm moves the lag by under 0.01 degrees. With `vcm` fed as the ladder feeds it (220 kOhm and 4 pF) in place of 10 kOhm and 20 pF, the lag rises by 0.11 degrees at tt and 0.13 at fast, to 91.55 degrees, over the row's limit. The bench keeps the stiffer source because the row judges the core's own lag, and ripple on `vcm` has its own share of the phase budget.
@@ -75,4 +75,4 @@ Failures met while drawing:
 - The first array was a checkerboard, with two stripes a column, each crossing units of the other capacitor. The extraction gave 261 fF from `vi` to `vq`, which took about 0.7 degrees off the lag at tt (90.42 against about 91.1 with the coupling removed). The array is now made of whole columns.
 - On the first VDTA netlist, with every spine in the central bundle, the extracted core lagged 0.7 degrees more than the schematic at tt (90.96 against 90.29). Removing the wiring capacitance of one net at a time from the extracted netlist showed that the follower outputs (`f_pos_down`, `f_pos_up`) and the output mirror gates (`f_top1`, `f_bot2`) carry nearly all of it, because the followers run at about 0.34 uA and a few tens of fF matter there. Local metal4 spines took 0.17 degrees off.
 - The settled VDTA netlist has larger units, split mirror references and new phase-lead capacitors. Its gmS capacitors were first drawn with only their terminals mirrored, so the top plate's metal4 lead crossed the bottom plate's own metal4 strip, and LVS found `s_top1` and `s_bot2` on `vq`. The cells are now flipped. The slot widths then took the gmS twin's sides the wrong way round, which put two metal2 stubs 0.11 um apart beside those capacitors (met2.2).
-- On the settled netlist the first drawing lagged about 1.0 degree more than the schematic at every corner, so fast read 91.76 degrees against the limit of 91.5. Part of it is the wells, which the schematic does not hold: the n-wells of the p followers put about 49 fF from `f_pos_up` to `vss`, and the isolated p-well of the n followers about 37 fF from `f_pos_down` to `vdd`. The rest is wire. Splitting the isolated row so that the followers sit beside their sinks and the pairs beside their mirrors, clustering each follower's sink, source and off switch, giving those nets the lowest tracks and the shortest stubs, moving the output cascode into the output mirror row and tightening the deep n-well margin brought fast to 91.42 degrees. Wider track pitch (1.8 um) and plain alphabetical tracks both made it worse.
+- On the settled netlist the first drawing lagged about 1.0 degree more than the schematic at every corner, so fast read 91.76 degrees against the limit of 91.5. Part of it is the wells, which the schematic does not hold: the n-wells of the p followers put about 49 fF from `f_pos_up` to `vss`, and the isolated p-well of the n followers about 37 fF from `f_pos_down` to `vdd`. The rest is wire. Splitting the isolated row so that the followers sit beside their sinks and the pairs beside their mirrors, clustering each follower's sink, source and off switch, giving those nets the lowest tracks and the shortest stubs, moving the output cascode into the output mirror row and tightening the deep n-well margin and the device gaps brought fast to 91.41 degrees. Wider track pitch (1.8 um) and plain alphabetical tracks both made it worse.
