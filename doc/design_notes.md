@@ -118,3 +118,31 @@ Figures here are from the peak_detector, agc_ota_ac and loss_excess_dc benches (
 - With these changes the system deck at tt (`signoff sim`, no samples) read `amp_mv` 98.97, `thd_pct` 0.42, `h2_mv` 0.354, `h3_mv` 0.223, `env_overshoot_pct` 2.9, `t90_us` 41.8 and `idd_ua` 25.31, against 105.5, 0.99, 0.98, 0.32, 2.3, 41.8 and 25.0 before. The amp_step bench at slow (code 32, nominal) shows the envelope creeping from 84.9 mV just after `run` to 90.8 mV at 1 ms, against 89.8 mV of `vamp - vcm`, and read `pm_deg` 65.7 (67.5 before); at tt it read 73.6 (70.5 before). At fast with 1.62 V the system deck read `amp_mv` 87.6 and `thd_pct` 1.59, with `h2_mv` 1.39 and `h3_mv` 0.05. Folded over a period, the residual there is a smooth second harmonic with no step. DC decks at the same condition give under 1 nA of second-harmonic current from the excess pair, the loss pair and the preset switches at 88 mV peak, against about 26 nA that the residual needs, so that second harmonic comes from another block.
 - The system post stops with "fewer than 16 periods of vi before the first code change" in these runs, because the code reads 0, not 32, just after `en` rises. The figures above come from the same post with the first-count figure left out.
 - Six of the ten slow mismatch samples were run as copies of the system deck cut to 0.45 ms (seeds 1 to 6, the netlist of this revision, with the logic's search). None had settled: `vi` still crept by 1 to 4 mV per 100 us at the end, with `vctrl` still rising. At the end the amplitude read 95.4, 89.3, 105.6, 94.7, 111.2 and 108.7 mV against 90 mV of target, and no cycle before the end exceeded the last by more than 1.8%. In the same runs the peak of `vi` stood 4 to 17 mV above `vcm` + 90 mV, and the mean of `vi` sat -5 to +7 mV from `vcm`. The detector compares the positive peak of `vi` with `vamp`, which is referred to `vcm`, so an offset of `vi`'s own mean (set by gmF's input offset) goes straight into the amplitude. The agc_ota offset over ten seeds (0.9 to 3.4 mV at slow, `vctrl` at 0.91 V), the ladder's `vamp - vcm` (89.0 to 90.3 mV over six seeds) and the detector's bench error (-0.19 and -0.37 mV over two seeds) are each too small to explain the spread.
+## Drawn core (vdta_core)
+The drawn core holds the VDTA's transistors, its phase-lead capacitors and both timing capacitors. `make layout` draws it with `layout/vdta_core.tcl` into build/layout/vdta_core.gds, and `make layout-png` draws doc/vdta_core_layout.png from it outside CI. The script places the kit's generated devices from a table at its top (one row a device, with its size and its four nets) and a list of placement rows, so a change of size or of a connection is a change of one table row. A device that the table holds and the rows do not place stops the build. The schematic is spice/vdta_core.spice, the VDTA netlist with its wire estimates taken out and the 32 capacitor units added.
+
+![vdta_core layout](vdta_core_layout.png)
+
+The timing capacitors sit above the transistors as 32 units of 25 um square in an array of 8 columns and 4 rows inside a ring of 28 dummies. Each column holds one capacitor and the columns run C1, C2, C1, C2, C2, C1, C2, C1, so both share the array's centroid. A metal5 stripe runs down each column to the metal4 bus of its capacitor under the array, and every bottom plate joins one metal3 sheet at `vss`. The dummies' top plates are tied to their bottom plates.
+
+The transistors sit in seven rows below the array, from the bottom: the input bias mirror with its split references, the isolated n followers, the bottom output mirrors, the p followers and p pairs with the degeneration resistors, the isolated n pairs, the p bias mirror, and the top output mirrors with the output cascodes and the phase-lead capacitors. gmF is drawn left of a central bundle of vertical metal2 spines and gmS is its mirror image on the right. Each unit mirror is interdigitated with its reference, with dummies at the ends of the mirror rows. Devices whose gate is longer than it is wide are turned a quarter turn. Every device has its own guard ring. An n device whose body is its source sits in an isolated p-well, one deep n-well for each body net with its n-well ring tied to `vdd`, and a p device whose body is not `vdd` has its own n-well.
+
+Each row's terminals rise on metal2 stubs to one metal3 track a net in the channel above the row. Ports and nets of both halves meet on the central spines, where the ports are labelled. A net of one half that spans several rows gets its own metal4 spine over its devices, near the middle of its terminals, and gmS takes the mirror of gmF's spine. Signal tracks alternate with quiet ones (supplies, biases and enables). The follower outputs and the mirror gates take the lowest tracks, their vias sit at the top of each device, and on a turned device the more sensitive of drain and source takes the top strip. These rules come from the lag measurements below.
+
+| Figure | Value | Run |
+|---|---|---|
+| area | 103,418 um2 | `signoff run signoff/vdta_core.toml`, vdta_core.area_um2 |
+| wiring capacitance | 4,257 fF | same run, vdta_core.wiring_fF |
+| lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.85 / 90.26 / 91.41 deg | same run, core_phase bench on the extracted core |
+| lag on the schematic, tt / slow / fast | 90.17 / 89.59 / 90.70 deg | `signoff sim signoff/vdta_core.toml core_phase --corner CORNER --schematic` |
+
+The core_phase bench drives `vi` through 1 kOhm and `vif` from `vi` through 5 kOhm (the preset's gate), feeds the biases from 1.178 uA sources (the DAC at code 26, tt), and loads `vq` with 1 pF of gate. A servo on the drive's DC level holds `vq` at `vcm`. Because it moves `vi` and `vif` together, it leaves the ratio of `vq` to `vi` untouched. On the final layout, the preset's own transmission gate in place of the 5 kOhm moves the lag by under 0.01 degrees. With `vcm` fed as the ladder feeds it (220 kOhm and 4 pF) in place of 10 kOhm and 20 pF, the lag rises by 0.11 degrees at tt and 0.13 at fast, to 91.55 degrees, over the row's limit. The bench keeps the stiffer source because the row judges the core's own lag, and ripple on `vcm` has its own share of the phase budget.
+
+Failures met while drawing:
+- Magic's `move by` did not take the x offset of a generated device ("Coordinate value cannot be parsed"), so the devices landed on one column. Devices are now moved with `move to`, from their lower-left corner.
+- The generator's lower gate pad on a 0.15 um gate (0.29 by 0.23 um) is under the metal1 minimum area, so Magic and KLayout both flagged met1.6. The script grows the unused pad. The n-tap of each deep n-well ring first failed li.5 and li.6, and the stacked via3 and via2 pads failed the metal3 minimum area. Both pads were enlarged.
+- With the generator's full metal4 top plates, the extraction added 1.1 pF from each of `vi` and `vq` to `vss`, because it counts metal4 over metal3 inside each unit in parallel with the MIM itself. Physically the MIM's own top plate shields that field. The plates' metal4 now covers a fifth of each unit (ccov 20).
+- The first array was a checkerboard, with two stripes a column, each crossing units of the other capacitor. The extraction gave 261 fF from `vi` to `vq`, which took about 0.7 degrees off the lag at tt (90.42 against about 91.1 with the coupling removed). The array is now made of whole columns.
+- On the first VDTA netlist, with every spine in the central bundle, the extracted core lagged 0.7 degrees more than the schematic at tt (90.96 against 90.29). Removing the wiring capacitance of one net at a time from the extracted netlist showed that the follower outputs (`f_pos_down`, `f_pos_up`) and the output mirror gates (`f_top1`, `f_bot2`) carry nearly all of it, because the followers run at about 0.34 uA and a few tens of fF matter there. Local metal4 spines took 0.17 degrees off.
+- The settled VDTA netlist has larger units, split mirror references and new phase-lead capacitors. Its gmS capacitors were first drawn with only their terminals mirrored, so the top plate's metal4 lead crossed the bottom plate's own metal4 strip, and LVS found `s_top1` and `s_bot2` on `vq`. The cells are now flipped. The slot widths then took the gmS twin's sides the wrong way round, which put two metal2 stubs 0.11 um apart beside those capacitors (met2.2).
+- On the settled netlist the first drawing lagged about 1.0 degree more than the schematic at every corner, so fast read 91.76 degrees against the limit of 91.5. Part of it is the wells, which the schematic does not hold: the n-wells of the p followers put about 49 fF from `f_pos_up` to `vss`, and the isolated p-well of the n followers about 37 fF from `f_pos_down` to `vdd`. The rest is wire. Splitting the isolated row so that the followers sit beside their sinks and the pairs beside their mirrors, clustering each follower's sink, source and off switch, giving those nets the lowest tracks and the shortest stubs, moving the output cascode into the output mirror row and tightening the deep n-well margin and the device gaps brought fast to 91.41 degrees. Wider track pitch (1.8 um) and plain alphabetical tracks both made it worse.
