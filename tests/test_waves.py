@@ -27,7 +27,7 @@ def sine(freq, amplitude, phase=0.0, span=200e-6, step=50e-9, third=0.0):
 
 
 def system_wave(first_bump=0.0, again_bump=0.0, code=26, fail=0, freq=100.4e3, lag=90.0,
-                first_freq=95e3, second=0.0, third=0.0):
+                first_freq=95e3, second=0.0, third=0.0, start_code=32):
     """A synthetic system-bench record: enable, code 32 counted at first_freq, done, disable and
     re-enable, with envelope bumps and harmonics given as fractions of the fundamental."""
     step = 0.1e-6
@@ -55,6 +55,8 @@ def system_wave(first_bump=0.0, again_bump=0.0, code=26, fail=0, freq=100.4e3, l
     }
     for bit in range(6):
         wave[f"code{bit}"] = np.where(first, VDD * ((32 >> bit) & 1), VDD * ((code >> bit) & 1))
+        # the disabled code, held until a few microseconds after en rises
+        wave[f"code{bit}"] = np.where(time < 23e-6, VDD * ((start_code >> bit) & 1), wave[f"code{bit}"])
     return wave
 
 
@@ -156,6 +158,18 @@ class SystemFigures(unittest.TestCase):
     def test_first_count_frequency(self):
         self.assertAlmostEqual(figures(system_wave())["f_first_count_khz"], 95.0, delta=0.1)
         self.assertAlmostEqual(figures(system_wave(first_freq=110e3))["f_first_count_khz"], 110.0, delta=0.1)
+
+    def test_first_count_starts_where_the_code_reads_32(self):
+        self.assertAlmostEqual(figures(system_wave(start_code=0))["f_first_count_khz"], 95.0, delta=0.1)
+        self.assertAlmostEqual(figures(system_wave(start_code=0, first_freq=104e3))["f_first_count_khz"],
+                               104.0, delta=0.1)
+
+    def test_code_that_never_reads_32_fails(self):
+        wave = system_wave(start_code=5)
+        for bit in range(6):
+            wave[f"code{bit}"] = np.full_like(wave["time"], VDD * ((5 >> bit) & 1))
+        with self.assertRaises(waves.MeasureError):
+            system.measure(wave, VDD)
 
     def test_code_that_never_leaves_32_fails(self):
         wave = system_wave(code=32)

@@ -23,10 +23,16 @@ def code_at(wave, when, half):
 
 
 def first_count(wave, t_enable, half):
-    """Frequency of vi over the 16 periods that end at the first code change, the count of code 32."""
+    """Frequency of vi over the 16 periods that end at the first code change, the count of code 32.
+
+    The logic may still hold its disabled code for a clock or two after en rises, so the count
+    starts where the code first reads 32 after enable and ends at its first change after that."""
     time = wave["time"]
     codes = sum((wave[f"code{bit}"] > half).astype(int) << bit for bit in range(6))
-    changed = np.nonzero((time > t_enable) & (codes != 32))[0]
+    at_32 = np.nonzero((time > t_enable) & (codes == 32))[0]
+    if at_32.size == 0:
+        raise waves.MeasureError("the code never reads 32 after enable")
+    changed = np.nonzero((time > time[at_32[0]]) & (codes != 32))[0]
     if changed.size == 0:
         raise waves.MeasureError("the code never leaves 32 after enable")
     t_change = float(time[changed[0]])
