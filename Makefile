@@ -21,10 +21,7 @@ build/rtl/imagquad_trim.vvp: $(RTL)
 	$(IVERILOG) -g2012 -o $@ $(RTL)
 
 # generated netlists
-netlists: spice/timing_caps.spice spice/bias_dac.spice
-
-spice/timing_caps.spice: scripts/timing_caps.py
-	$(PYTHON) scripts/timing_caps.py $@
+netlists: spice/bias_dac.spice
 
 spice/bias_dac.spice: spice/bias_dac.py
 	$(PYTHON) spice/bias_dac.py $@

@@ -8,8 +8,7 @@ imagquad amplitude step bench: the settled oscillator's amplitude is knocked dow
 .include ../spice/bias_gen.spice
 .include ../spice/bias_dac.spice
 .include ../spice/ref_ladder.spice
-.include ../spice/vdta.spice
-.include ../spice/timing_caps.spice
+.include ../spice/vdta_core.spice
 .include ../spice/excess_gm.spice
 .include ../spice/loss_pair.spice
 .include ../spice/peak_detector.spice

@@ -4,8 +4,7 @@ imagquad range bench: frequency at codes 0, 32 and 63, forced through the kit bu
 .include ../spice/bias_gen.spice
 .include ../spice/bias_dac.spice
 .include ../spice/ref_ladder.spice
-.include ../spice/vdta.spice
-.include ../spice/timing_caps.spice
+.include ../spice/vdta_core.spice
 .include ../spice/excess_gm.spice
 .include ../spice/loss_pair.spice
 .include ../spice/peak_detector.spice

@@ -4,8 +4,7 @@ imagquad system bench: power-up, trim search, steady state, disable, re-enable w
 .include ../spice/bias_gen.spice
 .include ../spice/bias_dac.spice
 .include ../spice/ref_ladder.spice
-.include ../spice/vdta.spice
-.include ../spice/timing_caps.spice
+.include ../spice/vdta_core.spice
 .include ../spice/excess_gm.spice
 .include ../spice/loss_pair.spice
 .include ../spice/peak_detector.spice

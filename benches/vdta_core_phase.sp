@@ -1,12 +1,12 @@
 * vdta_core quadrature lag at 100 kHz
 .param vdd=1.8
-.param ib=1.178u
+.param ib=1.265u
 
 * supply and decoupled common mode
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
-rvcm mid vcm 10k
-cvcm vcm 0 20p
+rvcm mid vcm 220k
+cvcm vcm 0 4p
 
 * DAC outputs at code 26, with the DAC's output resistance
 ibf vdd ibf {ib}

@@ -1,6 +1,6 @@
 * vdta dc transfer
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/vdta.spice
+.include ../spice/vdta_core.spice
 
 .param vdd=1.8
 .param ib=1.265u
@@ -27,7 +27,7 @@ rbs vdd ibs 1g
 ven ena 0 {vdd}
 ren ena en 1k
 
-xdut vdd 0 vi vq vif vcm ibf ibs en vdta
+xdut vdd 0 vi vq vif vcm ibf ibs en vdta_core
 
 .control
 set num_threads=1

@@ -168,8 +168,8 @@ set devices {
     xbcn_bot         nfet_01v8_lvt      6   2.8  bcn_mid     bcn_mid     vss         vss
     xbcp_off         pfet_01v8       0.42  0.15  vcp         en          vdd         vdd
     xbcn_off         nfet_01v8       0.42  0.15  vcn         en_b        vss         vss
-    xcca             cap_mim_m3_1    18.5  18.5  vi          -           vq          -
-    xccb             cap_mim_m3_1    18.5  18.5  vi          -           vq          -
+    xcca             cap_mim_m3_1    20.5  20.5  vi          -           vq          -
+    xccb             cap_mim_m3_1    20.5  20.5  vi          -           vq          -
     xcsa             cap_mim_m3_1      21    21  s_top1      -           vq          -
     xcsb             cap_mim_m3_1      21    21  s_bot2      -           vq          -
     xdum_f1a         nfet_01v8_lvt      4    16  vss         vss         vss         vss

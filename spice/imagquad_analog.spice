@@ -8,8 +8,7 @@ xdac vdd vss idac code0 code1 code2 code3 code4 code5 en ibf ibs bias_dac
 xladder vdd vss en run vcm vamp ref_ladder
 
 * quadrature core
-xcore vdd vss vi vq vif vcm ibf ibs en vdta
-xcaps vi vq vss timing_caps
+xcore vdd vss vi vq vif vcm ibf ibs en vdta_core
 
 * start-up excess and controlled loss at vi
 xexcess vdd vss vi vcm ibx en excess_gm

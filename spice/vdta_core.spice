@@ -198,8 +198,8 @@ xbcn_off vcn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 * xcc moves gmF's lag onto gmS, so that vq stays in quadrature, and xcs takes back what
 * the loop gained, so that the loop's excess phase stays at about 2.2 degrees at tt, as
 * in the smaller first cut, because the amplitude loop's preset assumes that excess phase.
-xcca vi vq sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 $ cancels the lag of gmF's mirror and follower poles
-xccb vi vq sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 $ cancels the lag of gmF's mirror and follower poles
+xcca vi vq sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ cancels the lag of gmF's mirror and follower poles
+xccb vi vq sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ cancels the lag of gmF's mirror and follower poles
 xcsa s_top1 vq sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ half of gmS's lead into each output mirror, so no second harmonic
 xcsb s_bot2 vq sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ half of gmS's lead into each output mirror, so no second harmonic
 
