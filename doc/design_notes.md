@@ -132,11 +132,13 @@ Each row's terminals rise on metal2 stubs to one metal3 track a net in the chann
 | Figure | Value | Run |
 |---|---|---|
 | area | 103,418 um2 | `signoff run signoff/vdta_core.toml`, vdta_core.area_um2 |
-| wiring capacitance | 4,257 fF | same run, vdta_core.wiring_fF |
-| lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.85 / 90.26 / 91.41 deg | same run, core_phase bench on the extracted core |
-| lag on the schematic, tt / slow / fast | 90.17 / 89.59 / 90.70 deg | `signoff sim signoff/vdta_core.toml core_phase --corner CORNER --schematic` |
+| wiring capacitance | 4,263 fF | same run, vdta_core.wiring_fF |
+| lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.10 / 89.39 / 90.76 deg | same run, core_phase bench on the extracted core |
+| lag on the schematic, tt / slow / fast | 89.46 / 88.76 / 90.08 deg | `signoff sim signoff/vdta_core.toml core_phase --corner tt,slow,fast --schematic` |
 
-The core_phase bench drives `vi` through 1 kOhm and `vif` from `vi` through 5 kOhm (the preset's gate), feeds the biases from 1.178 uA sources (the DAC at code 26, tt), and loads `vq` with 1 pF of gate. A servo on the drive's DC level holds `vq` at `vcm`. Because it moves `vi` and `vif` together, it leaves the ratio of `vq` to `vi` untouched. On the final layout, the preset's own transmission gate in place of the 5 kOhm moves the lag by under 0.01 degrees. With `vcm` fed as the ladder feeds it (220 kOhm and 4 pF) in place of 10 kOhm and 20 pF, the lag rises by 0.11 degrees at tt and 0.13 at fast, to 91.55 degrees, over the row's limit. The bench keeps the stiffer source because the row judges the core's own lag, and ripple on `vcm` has its own share of the phase budget.
+The core_phase bench drives `vi` through 1 kOhm and `vif` from `vi` through 5 kOhm (the preset's gate), feeds the biases from 1.265 uA sources (the DAC at code 26, tt), feeds `vcm` through 220 kOhm with 4 pF as the ladder does, and loads `vq` with 1 pF of gate. A servo on the drive's DC level holds `vq` at `vcm`. Because it moves `vi` and `vif` together, it leaves the ratio of `vq` to `vi` untouched. On the final layout, the preset's own transmission gate in place of the 5 kOhm moves the lag by under 0.01 degrees.
+
+The lag was first centred with gmF's phase-lead capacitors at 18.5 um and `vcm` fed from 10 kOhm and 20 pF, which read 90.85 / 90.26 / 91.41 degrees extracted at tt / slow / fast. Feeding `vcm` as the ladder does and the biases at the DAC's code-26 current put fast at 91.44 degrees, only 0.06 inside the limit. Widening the two lead capacitors to 20.5 um (in the netlist and the script) took about 0.7 degrees off at every corner, which centres the three corners in the 88.5 to 91.5 degree window with at least 0.74 degrees to spare (the run in the table above).
 
 Failures met while drawing:
 - Magic's `move by` did not take the x offset of a generated device ("Coordinate value cannot be parsed"), so the devices landed on one column. Devices are now moved with `move to`, from their lower-left corner.
