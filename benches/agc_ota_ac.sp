@@ -20,9 +20,11 @@ vrun run 0 0
 * ladder stand-in, decoupled
 rl1 vdd vamp 160k
 rl2 vamp vcm 20k
-rl3 vcm 0 180k
+rl3 vcm vaml 20k
+rl4 vaml 0 160k
 cl1 vamp 0 10p
 cl2 vcm 0 10p
+cl3 vaml 0 10p
 
 * bias currents from a bias_gen stand-in
 iba vdd iba 1u
@@ -41,8 +43,13 @@ epk vpks sv vamp 0 1
 rpk vpks vpk 10k
 cpk vpk 0 50f
 
+* vpn mirrors vpk about the taps, as the negative peak does
+bpn vpns 0 v = v(vaml) + v(vamp) - v(vpks)
+rpn vpns vpn 10k
+cpn vpn 0 50f
+
 * device under test, loaded by the loss pair it drives
-xota vdda 0 vpk vamp vctrl iba en run agc_ota
+xota vdda 0 vpk vpn vamp vaml vctrl iba en run agc_ota
 xload vdd 0 vcm vcm vctrl ibl en loss_pair
 
 * loss pair pair at vcm +- vstep for kL

@@ -38,7 +38,7 @@ xbuf3 c3a 0 0 vddl vddl code3 sky130_fd_sc_hd__buf_2
 xbuf4 c4a 0 0 vddl vddl code4 sky130_fd_sc_hd__buf_2
 xbuf5 c5a 0 0 vddl vddl code5 sky130_fd_sc_hd__buf_2
 
-xgen vddg 0 iref en idac ibx ibl ibp iba ibc bias_gen
+xgen vddg 0 iref en idac ibx ibl ibp ibn iba ibc bias_gen
 xdac vddd 0 idac code0 code1 code2 code3 code4 code5 en ibf ibs bias_dac
 
 * core bias diodes on the DAC outputs
@@ -52,6 +52,7 @@ vmx ibx ibxd 0
 xdx ibxd ibxd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vml ibl 0 0.3
 vmp ibp 0 {vdd-0.4}
+vmn ibn 0 0.3
 vma iba ibad 0
 xda ibad ibad 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vmc ibc ibcd 0

@@ -20,7 +20,8 @@ vrun run 0 0
 * ladder stand-in
 rl1 vdd vamp 160k
 rl2 vamp vcm 20k
-rl3 vcm 0 180k
+rl3 vcm vaml 20k
+rl4 vaml 0 160k
 
 * bias currents, 1 uA each from a bias_gen stand-in
 ibx1 vdd ibx1 1u
@@ -52,7 +53,7 @@ xlpp vddl 0 vilp vcm vctl ibl1 en loss_pair
 xlpm vddl 0 vilm vcm vctl ibl2 en loss_pair
 
 * agc_ota in preset gives vctrl0
-xota vdda 0 vamp vamp vctrl0 iba en run agc_ota
+xota vdda 0 vamp vaml vamp vaml vctrl0 iba en run agc_ota
 cvc vctrl0 0 1p
 
 .control

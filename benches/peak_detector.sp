@@ -12,16 +12,20 @@
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
+vddn vddn 0 {vdd}
 
 * ladder stand-in, decoupled
 rl1 vdd vamp 160k
 rl2 vamp vcm 20k
-rl3 vcm 0 180k
+rl3 vcm vaml 20k
+rl4 vaml 0 160k
 cl1 vamp 0 10p
 cl2 vcm 0 10p
+cl3 vaml 0 10p
 
 * bias from a bias_gen stand-in
 ibp vdd ibp 1u
+ibn vdd ibn 1u
 iba vdd iba 1u
 
 * en and run through kit buffers
@@ -53,15 +57,18 @@ cq vq 0 {ccore}
 * vi against its undisturbed copy
 edvi dvi 0 vi vir 1
 
-xdut vddd 0 vi vq vcm vamp ibp en run vpk peak_detector
+xdut vddd 0 vi vq vcm vamp vamp ibp en run vpk peak_detector
 
-* vpk loaded by the agc_ota gates, its output parked on a capacitor
-xload vdd 0 vpk vamp vctrl iba en run agc_ota
+* the negative peak, with the comparator's inputs swapped
+xdutn vddn 0 vi vcm vq vaml vamp ibn en run vpn peak_detector
+
+* vpk and vpn loaded by the agc_ota gates, its output parked on a capacitor
+xload vdd 0 vpk vpn vamp vaml vctrl iba en run agc_ota
 cvc vctrl 0 1p
 
 .control
 set num_threads=1
-save v(vi) v(vq) v(vcm) v(vpk) v(dvi) v(xdut.p1b) i(vddd)
+save v(vi) v(vq) v(vcm) v(vpk) v(vpn) v(dvi) v(xdut.p1b) v(xdutn.p1b) i(vddd)
 tran 2n 100u 0 2n
 echo "step: transient done"
 
@@ -76,6 +83,14 @@ let err_mv = vpk_mv - peak_mv
 let idd_ua = -idd_avg * 1e6
 print vpk_mv peak_mv err_mv idd_ua
 
+* the negative detector holds near 95 us the trough near 85 us
+meas tran vi_min min v(vi) from=81u to=89u
+meas tran vpn_avg avg v(vpn) from=91u to=94u
+let peakn_mv = (vcm_avg - vi_min) * 1000
+let vpn_mv = (vcm_avg - vpn_avg) * 1000
+let errn_mv = vpn_mv - peakn_mv
+print vpn_mv peakn_mv errn_mv
+
 * step of vi as the track switch closes, against the undisturbed copy
 let half = vdd_v / 2
 meas tran t_close when v(xdut.p1b)=$&half fall=1 td=80u
@@ -84,6 +99,12 @@ let t_after = t_close + 60n
 meas tran d_before find v(dvi) at=$&t_before
 meas tran d_after find v(dvi) at=$&t_after
 let vi_step_mv = (d_after - d_before) * 1000
-print vi_step_mv
+meas tran t_closen when v(xdutn.p1b)=$&half fall=1 td=80u
+let t_beforen = t_closen - 30n
+let t_aftern = t_closen + 60n
+meas tran dn_before find v(dvi) at=$&t_beforen
+meas tran dn_after find v(dvi) at=$&t_aftern
+let vi_stepn_mv = (dn_after - dn_before) * 1000
+print vi_step_mv vi_stepn_mv
 .endc
 .end

@@ -81,7 +81,7 @@ set num_threads=1
 save v(vi) v(vq) v(xdut.vcm) v(en) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vidd)
 * Keep the step at 100 ns or less. At 200 ns the envelope jumps at the fast corner (see the
 * design notes).
-tran 50n 1.95m 0 100n
+tran 50n 1.75m 0 100n
 let idd = i(vidd)
 linearize v(vi) v(vq) v(xdut.vcm) v(en) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) idd
 set wr_singlescale

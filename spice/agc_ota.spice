@@ -1,5 +1,5 @@
 * agc_ota
-.subckt agc_ota vdd vss vpk vamp vctrl iba en run
+.subckt agc_ota vdd vss vpk vpn vamp vaml vctrl iba en run
 
 * enable and run complements
 xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
@@ -32,20 +32,34 @@ xmpd9 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 p
 xmpd10 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 xmpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up only
 
-* integrating transconductor, gm near 0.16 uS
-* Its input offset sets the amplitude error. The pair is n-type because the lvt p devices that
-* fit the headroom at slow mismatch twice as much.
+* integrating transconductor, gm near 0.16 uS for the amplitude
+* It compares vpk - vpn with vamp - vaml, so the offset of vi's mean from vcm cancels. Each
+* pair's input offset sets the amplitude error. The pairs are n-type because the lvt p devices
+* that fit the headroom at slow mismatch twice as much.
 xmnbp nb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 12.5 nA
-xmnb1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units
+xmnb1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units
 xmnb2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xmnb3 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xmnb4 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-* a tail of three quarters of a unit keeps gm where the p pair had it
-xmit1 si nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three units, 9.4 nA
-xmit2 si nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xmit3 si nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xmi1 ia vpk si vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 32 um2, about 1 mV of offset against 90 fF on vpk
-xmi2 vctrl vamp si vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmi1
+xmnb5 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmnb6 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmnb7 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmnb8 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+
+* pair A, vpk against vamp
+* Each tail is half of the single pair's, because vpk and vpn both move with the amplitude.
+xmit1 sia nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three units, 4.7 nA
+xmit2 sia nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmit3 sia nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmi1 ia vpk sia vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 32 um2, about 1 mV of offset against 90 fF on vpk
+xmi2 vctrl vamp sia vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmi1
+
+* pair B, vaml against vpn
+xmjt1 sib nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three units, 4.7 nA
+xmjt2 sib nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmjt3 sib nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmj1 ia vaml sib vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as pair A
+xmj2 vctrl vpn sib vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmj1
 xml1 ia ia sl vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ large and long, its mismatch and output conductance add to the offset
 xml2 vctrl ia sl vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xml1
 xmlen sl enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few mV at 10 nA
@@ -138,7 +152,8 @@ xmcoff vc0 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 * wire estimates, plus the bottom plate of xci at vb
 cwvb vb vss 100f
 cwvc vctrl vss 5f
-cwsi si vss 2f
+cwsia sia vss 2f
+cwsib sib vss 2f
 cwsp sp vss 2f
 cwia ia vss 2f
 cwnb nb vss 2f

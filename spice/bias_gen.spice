@@ -1,5 +1,5 @@
 * bias_gen
-.subckt bias_gen vdd vss iref en idac ibx ibl ibp iba ibc
+.subckt bias_gen vdd vss iref en idac ibx ibl ibp ibn iba ibc
 
 * Enable inverter
 * long logic devices for low leakage
@@ -105,6 +105,9 @@ xpcibl ibl vcp pibl vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=
 * ibp, 1 uA, same as the reference
 xpibp pibp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpcibp ibp vcp pibp vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ibn, 1 uA, same as the reference
+xpibn pibn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcibn ibn vcp pibn vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * iba, 1 uA, same as the reference
 xpiba piba vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpciba iba vcp piba vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

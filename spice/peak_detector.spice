@@ -1,5 +1,5 @@
 * peak_detector
-.subckt peak_detector vdd vss vi vq vcm vamp ibp en run vpk
+.subckt peak_detector vdd vss vi vq vcm vamp vpre ibp en run vpk
 
 * enable and run complements
 xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
@@ -97,8 +97,9 @@ xs2e h1 p2d h1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.46 l=0.35 nf=1 ad=0.1334 as=0
 xch2 vpk vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 60 fF plus 100 fF of agc_ota gates, so a sample moves vpk two thirds of the way
 cwvpk vpk vss 3f
 
-* hold both stages at vamp while run is low
-xr1 vamp run h1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the track switches
+* hold stage 1 where the preset holds vi, and vpk at its reference, while run is low
+* Stage 1 at vi's preset level keeps vi from sharing charge with it when run rises.
+xr1 vpre run h1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the track switches
 xr2 vamp run vpk vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as the track switches
 
 * wire estimates

@@ -1,5 +1,5 @@
 * ref_ladder
-.subckt ref_ladder vdd vss en run vcm vamp
+.subckt ref_ladder vdd vss en run vcm vamp vaml
 
 * Enable inverter
 * long logic devices for low leakage
@@ -42,8 +42,8 @@ xr6 t13 t12 vss sky130_fd_pr__res_high_po_0p35 l=50
 xr7 t12 t11 vss sky130_fd_pr__res_high_po_0p35 l=50
 xr8 t11 vamp vss sky130_fd_pr__res_high_po_0p35 l=50
 xr9 vamp vcm vss sky130_fd_pr__res_high_po_0p35 l=50
-xr10 vcm t8 vss sky130_fd_pr__res_high_po_0p35 l=50
-xr11 t8 t7 vss sky130_fd_pr__res_high_po_0p35 l=50
+xr10 vcm vaml vss sky130_fd_pr__res_high_po_0p35 l=50
+xr11 vaml t7 vss sky130_fd_pr__res_high_po_0p35 l=50
 xr12 t7 t6 vss sky130_fd_pr__res_high_po_0p35 l=50
 xr13 t6 t5 vss sky130_fd_pr__res_high_po_0p35 l=50
 xr14 t5 t4 vss sky130_fd_pr__res_high_po_0p35 l=50
@@ -69,8 +69,8 @@ xb6 b13 b12 vss sky130_fd_pr__res_high_po_0p35 l=12.5
 xb7 b12 b11 vss sky130_fd_pr__res_high_po_0p35 l=12.5
 xb8 b11 bamp vss sky130_fd_pr__res_high_po_0p35 l=12.5
 xb9 bamp bcm vss sky130_fd_pr__res_high_po_0p35 l=12.5
-xb10 bcm b8 vss sky130_fd_pr__res_high_po_0p35 l=12.5
-xb11 b8 b7 vss sky130_fd_pr__res_high_po_0p35 l=12.5
+xb10 bcm baml vss sky130_fd_pr__res_high_po_0p35 l=12.5
+xb11 baml b7 vss sky130_fd_pr__res_high_po_0p35 l=12.5
 xb12 b7 b6 vss sky130_fd_pr__res_high_po_0p35 l=12.5
 xb13 b6 b5 vss sky130_fd_pr__res_high_po_0p35 l=12.5
 xb14 b5 b4 vss sky130_fd_pr__res_high_po_0p35 l=12.5
@@ -89,18 +89,26 @@ xtap vamp boostb bamp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as
 xtcn vcm boost bcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * same as xtap
 xtcp vcm boostb bcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same as xtan
+xtln vaml boost baml vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same as xtap
+xtlp vaml boostb baml vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Decoupling
 * 4 pF against the 220 kOhm tap resistance settles to 1 mV in about 14 us
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * same as vcm so that both taps settle together
 xcvamp vamp vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* same as vcm
+xcvaml vaml vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * Discharge while disabled
 * narrow and long for low leakage
 xclrcm vcm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * narrow and long for low leakage
 xclramp vamp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* narrow and long for low leakage
+xclraml vaml enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire estimates
 cwtop top vss 2f
