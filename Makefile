@@ -76,8 +76,10 @@ blocks: all
 	@for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim signoff/imagquad.toml $$bench --corner $(CORNER) || exit 1; done
 
 # mode changes outside CI: disables, a supply ramp and a large disturbance, recorded in doc/
+# MODE_REFERENCE may name a system bench waveform (system.dat) at tt to take the disable instants from
+MODE_REFERENCE ?=
 mode-changes: all
-	$(PYTHON) scripts/mode_changes.py doc/mode_changes.md
+	$(PYTHON) scripts/mode_changes.py doc/mode_changes.md $(if $(MODE_REFERENCE),--reference $(MODE_REFERENCE))
 
 # every block bench, the range deck and the system deck at the crossings, outside CI, written to doc/
 CROSSING_CORES ?= 8

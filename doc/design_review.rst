@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation. A second review of the plan followed, also by reading. Each finding below names its failing case, its severity, the fix and the run that covers it. Where no run covers a finding yet, the table says so.
+The plan was reviewed before any design work by reading and hand calculation. A second review of the plan followed, also by reading. The first circuit was then reviewed with its runs, the plan for the drawn core and the remaining work by reading, and the peak-to-peak detector by reading against the specification and the plan alone. Each finding below names its failing case, its severity, the fix and the run that covers it. Where no run covers a finding yet, the table says so.
 
 First review
 ------------
@@ -83,3 +83,106 @@ Second review
      - medium
      - Held for this design in direction, smaller in size: with code 32 from power-up, the count over the 4th to 20th periods after ``run`` reads 0.16% slow at tt, 0.35% at slow and 0.12% at fast against a count 290 us later (a quarter to a half of one count). When a search ends at 32 (bit 5 kept, every later bit rejected), the logic counts code 32 once more, then keeps 32 if it reads slow and takes 31 if not. A search that ends at 31 is not counted again: bit 5 was judged fast although the first count reads slow, so the judgement stands, and a further count there would end about 1230 us after enable, past the 1200 us of the function row, because every trial below 32 runs slower than 100 kHz.
      - Icarus testbench ``tests/trim_tb.sv``: a chip that needs 31 with a first count 0.9% slow ends at 31 (run once against the logic without the second count, the same case ended at 32), a chip that needs 32 keeps 32, one that needs 33 is not counted again, and the search with a second count ends within 1200 us. The sign of the first count's error was simulated at the three nominal corners only, not over mismatch.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read with its netlists, its CI run and its system waveforms, and the system deck was also run outside the three CI corners and with mismatch samples of other seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The detector's first stage held the last positive peak and its track switch closed onto ``vi`` at ``vi``'s negative peak, so ``vi`` stepped by about 1.9 mV once a period. The second harmonic set THD: 2.28% at ff, 70 C and 1.62 V. The detector's bench drove ``vi`` through 10 kOhm, which hid the step.
+     - high
+     - The first stage tracks ``vi`` at all times except a hold window of about 0.4 us that opens when ``vq`` rises through ``vcm``, and the second stage takes its sample inside that window. ``vi`` has barely moved when the track switch closes again. The detector bench now drives ``vi`` and ``vq`` as the oscillator does (a sine current into 20 pF) and prints the step against an undisturbed copy: 2.04 mV before, 0.15 mV now at tt.
+     - ``peak_detector`` bench (``vi_step_mv``, ``vi_stepn_mv``) at every crossing; the system deck prints ``h2_mv`` and ``h3_mv`` beside ``thd_pct``, judged by the rows thd (three corners), thd_stretch and thd_mismatch, and at the crossings in doc/crossings.md.
+   * - C2
+     - The amplitude sat 5.5% high at tt and moved by -7 to +14% with mismatch.
+     - high
+     - The integrating OTA's input pair became an n pair on a long p mirror, which took its systematic offset from 5.9 to -1.0 mV. The remaining spread came from the mean of ``vi``, which gmF's input offset moves by up to 7 mV while the detector compared the positive peak with a tap referred to ``vcm``. The loop now regulates the peak-to-peak amplitude: a second detector samples the negative peak, and the OTA is a differential-difference stage that holds ``vpk - vpn`` at ``vamp - vaml`` (see the design notes and the third review below).
+     - Rows amplitude (three corners) and amplitude_mismatch (85 to 115 mV over the ten slow samples); the spread against the slow nominal is given in the README from the same run.
+   * - C3
+     - The untrimmed frequency moved by 5 to 6% (one sigma) with mismatch, and one slow sample needed more than code 63.
+     - high
+     - Each matched device of the VDTA is about four times larger at the same W/L, and the mirror that gives ``idac`` in bias_gen sixteen times. The range bench over the ten slow samples gives a sigma of 2.1% at code 32 (3.7% before). The DAC base went to 52 units and its reference to 31, which puts 100 kHz between codes 25 and 26 at tt with steps of at most 1.44%. Holding three sigma at both ends of every crossing would need a range about 6% wider, which six bits with steps under 1.5% cannot give at n near 0.75. The window is centred between the two crossings that bind (1.3 and 1.6 sigma, see the design notes).
+     - Range bench at every crossing (doc/crossings.md); rows trim_code_mismatch (final code 1 to 62 over the slow samples) and untrimmed_spread (printed).
+   * - C4
+     - Start-up overshoot reached 26.7% in slow sample 3 against 20%.
+     - medium
+     - The preset's ``vctrl0`` replica gave a loss that missed the excess conductance by 5.9% (one sigma) over the slow samples, mostly through the 8 um2 mirrors that set the gains of the excess pair and of the loss pair's output and tail. These mirrors are now 32 to 64 um2 (3.7%). The replica runs at 1.5 times the balance tail, because the loop settles above the balance point once the detector no longer kicks ``vi``.
+     - Row amp_loop_mismatch (``env_overshoot_pct`` at most 20% over the slow samples).
+   * - C6
+     - Enabled during a slow supply ramp, the envelope reached 650 mV and the loop took about 600 us to recover.
+     - medium
+     - The README states the operating condition: ``en`` rises only after ``vdd`` is inside 1.62 to 1.98 V. The supply ramp and a disturbance to about three times the amplitude are recorded by ``make mode-changes``. The loop's large-signal recovery was not changed (see doc/mode_changes.md for the recovery times).
+     - ``make mode-changes``, doc/mode_changes.md.
+   * - C5
+     - One system run cost about 12.5 CPU minutes, and CI took 24 minutes before the extracted core, the model and the faults.
+     - medium
+     - The system deck ends 350 us after its re-enable (1.75 ms in place of 1.95 ms). The track-and-hold detectors made each run costlier than the review measured: a 0.25 ms copy shows that each detector's logic edges cost about a quarter of the run, and none of the solver options tried made it cheaper (design notes). The faults are aimed at short benches.
+     - The time of ``.ci/run``.
+
+Review of the plan for the remaining work
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A loss-polarity fault caught only by the system deck would run three system runs on a share of the cores after every other check.
+     - high
+     - The fault (tests/faults/loss_polarity.patch) is caught by the row loss_preset on ``gl_preset_us`` of the loss and excess DC bench, which runs in seconds at each corner.
+     - The fault's entry in signoff/imagquad.toml.
+   * - P2
+     - Removing ``vdta`` and ``timing_caps`` from the list would leave every deck on the hand netlist.
+     - medium
+     - ``imagquad_analog`` instantiates ``vdta_core``, whose layout is listed in signoff/imagquad.toml, and the old netlists are gone.
+     - Each run's cells.spice begins ``vdta_core, extracted by Magic``.
+   * - P3
+     - The range budget had no mismatch term.
+     - medium
+     - See C3.
+     - Range bench at every crossing; row trim_code_mismatch.
+   * - P4
+     - A step figure that takes only the largest rise misses a DAC-weight fault, and gm interpolated between three currents hides it.
+     - low
+     - ``step_max_pct`` will be the largest absolute step with its code, and gm will be fitted at all 64 DAC currents.
+     - Not covered yet: the model bench is not built (pending).
+
+Review of the peak-to-peak detector
+-----------------------------------
+
+The second detector and the differential-difference OTA were read against the specification and the plan alone, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ss, 0 C and 1.62 V the negative detector's p-type low-Vt switches sit near 0.72 V with their n-well at ``vdd``. A hand estimate of the body effect put their threshold about 0.2 V above the gate drive, so the first stage would stop tracking ``vi`` about 50 mV above its trough and the loop would raise the amplitude toward 140 mV.
+     - high
+     - No change. The detector bench at slow reads ``errn_mv`` -0.39 (and -0.78 at fast), so the switches conduct there in the kit's models, far more than the estimate assumed. The finding stays open for the crossings that lower the gate drive further (slow and hot at 1.62 V).
+     - ``peak_detector`` bench at every crossing (doc/crossings.md); rows amplitude and amplitude_mismatch at slow.
+   * - D2
+     - The negative detector's first stage was held at ``vaml`` while ``run`` was low, 200 mV below ``vi``'s preset, so closing its track switch after ``run`` rose would pull ``vi`` down by about 2.9 mV.
+     - medium
+     - Each detector's first stage is held at ``vi``'s preset level, and only the second stage at its reference.
+     - System ``env_overshoot_pct`` and ``t90_us`` at every corner.

@@ -170,8 +170,8 @@ set devices {
     xbcn_off         nfet_01v8       0.42  0.15  vcn         en_b        vss         vss
     xcca             cap_mim_m3_1    20.5  20.5  vi          -           vq          -
     xccb             cap_mim_m3_1    20.5  20.5  vi          -           vq          -
-    xcsa             cap_mim_m3_1      21    21  s_top1      -           vq          -
-    xcsb             cap_mim_m3_1      21    21  s_bot2      -           vq          -
+    xcsa             cap_mim_m3_1    24.5  24.5  s_top1      -           vq          -
+    xcsb             cap_mim_m3_1    24.5  24.5  s_bot2      -           vq          -
     xdum_f1a         nfet_01v8_lvt      4    16  vss         vss         vss         vss
     xdum_f1b         nfet_01v8_lvt      4    16  vss         vss         vss         vss
     xdum_s1a         nfet_01v8_lvt      4    16  vss         vss         vss         vss
@@ -306,7 +306,7 @@ proc outline {name} {
         nfet { set rx [expr {$l / 2 + 800}]; return [list $rx [expr {$rx + 740}] [expr {$w / 2 + 870}]] }
         pfet { set rx [expr {$l / 2 + 800}]; return [list [expr {$rx + 180}] [expr {$rx + 740}] [expr {$w / 2 + 1095}]] }
         res  { return [list 825 1565 [expr {$l / 2 + 2730}]] }
-        cap  { set mx [expr {$l / 2 + 930}]; return [list [expr {$mx + 2100}] $mx [expr {$w / 2 + 200}]] }
+        cap  { set mx [expr {$l / 2 + 930}]; return [list [expr {$mx + 2100}] $mx [expr {$w / 2 + 1100}]] }
     }
 }
 

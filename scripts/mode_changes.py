@@ -182,10 +182,18 @@ def table(title, figures):
 
 
 def main():
-    if len(sys.argv) not in (2, 3):
-        sys.exit("usage: mode_changes.py OUTPUT.md [CORNER]")
-    output = pathlib.Path(sys.argv[1])
-    corner = sys.argv[2] if len(sys.argv) == 3 else "tt"
+    arguments = sys.argv[1:]
+    given = None
+    if "--reference" in arguments:
+        index = arguments.index("--reference")
+        if index + 1 >= len(arguments):
+            sys.exit("mode changes: --reference needs a waveform file")
+        given = pathlib.Path(arguments[index + 1]).resolve()
+        del arguments[index:index + 2]
+    if len(arguments) not in (1, 2):
+        sys.exit("usage: mode_changes.py OUTPUT.md [CORNER] [--reference SYSTEM.DAT]")
+    output = pathlib.Path(arguments[0])
+    corner = arguments[1] if len(arguments) == 2 else "tt"
     CONFIG.parent.mkdir(parents=True, exist_ok=True)
     revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
                               capture_output=True, text=True).stdout.strip() or "unknown"
@@ -193,9 +201,13 @@ def main():
 
     # find a vq peak and crossing in the settled oscillation
     try:
-        print("mode changes: reference run", flush=True)
-        write_config([("reference", reenable_deck("reference", 1.35e-3, 1.40e-3, 1.36e-3))])
-        reference = simulate("reference", corner)
+        if given is None:
+            print("mode changes: reference run", flush=True)
+            write_config([("reference", reenable_deck("reference", 1.35e-3, 1.40e-3, 1.36e-3))])
+            reference = simulate("reference", corner)
+        else:
+            print(f"mode changes: instants from {given}", flush=True)
+            reference = given
         peak, crossing = instants(reference)
     except (ModeError, project_config.ConfigError, waves.MeasureError) as error:
         rows.append(("reference", "-", 0, 0, "-", "-", "-", f"failed: {error}"))
@@ -245,7 +257,11 @@ def main():
              "## Re-enable",
              "",
              "Each copy drops `en` in the settled oscillation after the search, with `keep` high, and "
-             "re-enables it. t90 runs from the re-enable to the first whole cycle of `vi` at 90% of its "
+             "re-enables it. " + ("The instants at which `en` falls were read from a system bench run at the same "
+                                   f"corner ({given.relative_to(ROOT) if given.is_relative_to(ROOT) else given}), whose deck "
+                                   "matches the reference copy up to 1.36 ms. "
+                                   if given is not None else "") +
+             "t90 runs from the re-enable to the first whole cycle of `vi` at 90% of its "
              "settled amplitude. Overshoot is the largest cycle amplitude over the settled one (the mean "
              "of the last 100 us).",
              "",

@@ -48,6 +48,10 @@ xtp x c xr vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd
 xtn x c tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch of the sink
 xts tn ibp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 125 nA
 xcx x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 55 fF, 0.4 us to mid-rail
+* x is held low while run is low, so no window opens until c has been low for about 0.8 us after
+* run rises. In the preset vq sits on vcm and c can glitch high as run rises, which opened a window
+* of the negative-peak copy at vi's positive peak.
+xxoff x runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down only
 
 * hold window w = c and x, which opens at vi's peak and lasts until x falls
 xwn1 wb c wn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic

@@ -200,8 +200,8 @@ xbcn_off vcn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 * in the smaller first cut, because the amplitude loop's preset assumes that excess phase.
 xcca vi vq sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ cancels the lag of gmF's mirror and follower poles
 xccb vi vq sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ cancels the lag of gmF's mirror and follower poles
-xcsa s_top1 vq sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ half of gmS's lead into each output mirror, so no second harmonic
-xcsb s_bot2 vq sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ half of gmS's lead into each output mirror, so no second harmonic
+xcsa s_top1 vq sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ half of gmS's lead into each output mirror, so no second harmonic; sized on the extracted core
+xcsb s_bot2 vq sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ half of gmS's lead into each output mirror, so no second harmonic; sized on the extracted core
 
 * C1 at vi, 16 units in the common-centroid array
 xc1_0 vi vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF unit, 16 make 20.2 pF

@@ -1,6 +1,6 @@
 # imagquad
 
-imagquad is a trimmed 100 kHz quadrature sine source for the bioimpedance front end of a wearable body-composition chip, on SKY130. One voltage differencing transconductance amplifier (VDTA), built from two Arbel-Goldminz transconductors, drives two grounded 20 pF MIM capacitors, so f0 = gm/(2 pi C) and the quadrature output `vq` lags the in-phase output `vi` by 90 degrees. A small excess conductance starts the oscillation, and an amplitude loop (a sampling peak detector, an integrating OTA and a controlled loss pair) holds `vi` at 100 mV peak. A 6-bit bias DAC sets both transconductors, and a start-up search in SystemVerilog picks its code by counting 1 MHz clock cycles over 16 periods of the squared output.
+imagquad is a trimmed 100 kHz quadrature sine source for the bioimpedance front end of a wearable body-composition chip, on SKY130. One voltage differencing transconductance amplifier (VDTA), built from two Arbel-Goldminz transconductors, drives two grounded 20 pF MIM capacitors, so f0 = gm/(2 pi C) and the quadrature output `vq` lags the in-phase output `vi` by 90 degrees. A small excess conductance starts the oscillation, and an amplitude loop (two sampling detectors on the positive and negative peaks, an integrating OTA and a controlled loss pair) holds `vi` at 100 mV peak. A 6-bit bias DAC sets both transconductors, and a start-up search in SystemVerilog picks its code by counting 1 MHz clock cycles over 16 periods of the squared output.
 
 ## Block diagram
 
@@ -8,18 +8,19 @@ imagquad is a trimmed 100 kHz quadrature sine source for the bioimpedance front 
   iref 1 uA ─► bias_gen ─► bias_dac ◄── code[5:0] ◄──────────────┐
                               │ ibf, ibs                          │
                               ▼                                   │
-              ┌──────────── vdta ────────────┐                    │
+              ┌───────── vdta_core ──────────┐                    │
               │ gmF: vi - vcm  ─► vq (C2)    │── vq ─► I/Q ref    │
               │ gmS: vq - vcm  ─► vi (C1)    │── vi ─► excitation │
               └──────────────────────────────┘                    │
    at vi:  excess_gm (start)                                      │
-           loss_pair ◄─ vctrl ◄─ agc_ota ◄─ peak_detector ◄─ vi, vq
+           loss_pair ◄─ vctrl ◄─ agc_ota ◄─┬─ peak_detector (vpk) ◄─ vi, vq
+                                           └─ peak_detector (vpn) ◄─ vi, vq
            preset (vi to vamp, vq to vcm while run is low)        │
            comparator ─► sq ──────────────────────► imagquad_trim ┘
-  ref_ladder ─► vcm, vamp            clk 1 MHz, rst_n, en, keep ─►┘ ─► run, done, fail
+  ref_ladder ─► vcm, vamp, vaml      clk 1 MHz, rst_n, en, keep ─►┘ ─► run, done, fail
 ```
 
-The analog top `imagquad_analog` (spice/imagquad_analog.spice) connects the blocks. The whole IP is `imagquad_analog` plus the trim logic `imagquad_trim` (rtl/imagquad_trim.sv), joined through the kit's sky130_fd_sc_hd buffer cells.
+The analog top `imagquad_analog` (spice/imagquad_analog.spice) connects the blocks. `vdta_core` holds the VDTA, its phase-lead capacitors and both timing capacitors, and is drawn (layout/vdta_core.tcl). The amplitude loop holds the peak-to-peak amplitude, `vpk - vpn`, at `vamp - vaml`, so the offset of `vi`'s mean from `vcm` does not enter it. The whole IP is `imagquad_analog` plus the trim logic `imagquad_trim` (rtl/imagquad_trim.sv), joined through the kit's sky130_fd_sc_hd buffer cells.
 
 ## Results
 
@@ -92,11 +93,13 @@ The project needs the `signoff` command, installed on the design machine, to jud
 
 ## Operation
 
+`en` must rise only after `vdd` lies within 1.62 to 1.98 V. Enabled while the supply still ramps, the preset and the first counts run on a low supply, the envelope grows far past its target as the supply rises, and the search judges its first codes in that swing (doc/mode_changes.md records such a case).
+
 When `en` rises, the bias and the reference ladder turn on while `run` is low. The preset switches hold `vi` at `vamp` and `vq` at `vcm` for 32 clock cycles, so the oscillation starts at its target amplitude. A low-resistance boost string in the ladder charges the taps, and the capacitors on them, within the preset, and the amplitude loop's control voltage and its capacitor are held at their balance point. The logic then loads code 32, waits four periods of `sq`, and judges six codes from the most significant bit down, each over 16 periods of `sq`. `done` rises after the sixth judgement, 1.0 to 1.1 ms after enable. The first judgement runs while the envelope still sags a little after `run`, which makes code 32 read slow by 0.1 to 0.4%, so a search that ends at 32 counts code 32 once more and takes 31 if that count reads fast; it still ends within about 1.16 ms. With `keep` high at the next enable, the held code is used at once, but only if the last search ended without `fail` and no reset came since. Otherwise a new search is made. If `sq` has no edge for 64 clock cycles, the search ends with `fail` high and code 32.
 
 ## Building and testing
 
-You need ngspice, Icarus Verilog, Yosys (with its built-in read_slang), Python 3 with NumPy, GNU make and `signoff`. The test command, which CI runs through .ci/run, is:
+You need ngspice, Icarus Verilog, Yosys (with its built-in read_slang), Magic with the SKY130 kit under $PDK_ROOT, Python 3 with NumPy, GNU make and `signoff`. The layout picture also needs KLayout's Python module ($PYTHON_EXE). The test command, which CI runs through .ci/run, is:
 
 ```
 make ci
@@ -108,16 +111,21 @@ It builds the logic and the generated netlists, runs the unit tests of the wavef
 |---|---|
 | `make test` | Unit tests of the measurements and the logic testbench in Icarus |
 | `make blocks` | The shortest bench of each block at one corner (`CORNER=tt` by default) |
-| `make mode-changes` | Re-enables after a 10 us and a 200 us disable, written to doc/mode_changes.md |
-| `make netlists` | Regenerates the netlists that scripts type out (the DAC and the timing capacitors) |
+| `make mode-changes` | Re-enables after a 10 us and a 200 us disable, a supply ramp and a large amplitude disturbance at tt, written to doc/mode_changes.md (about an hour on 4 cores) |
+| `make crossings` | Every block bench, the range deck and the system deck at the eight crossings of the specification's ranges, written to doc/crossings.md (about two hours on 4 cores) |
+| `make layout` | Draws the core into build/layout/vdta_core.gds with Magic |
+| `make layout-png` | Draws doc/vdta_core_layout.png from that layout with KLayout's Python module |
+| `make netlists` | Regenerates the DAC netlist from spice/bias_dac.py |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit per block, hand-written except bias_dac.spice, which is generated by the script beside it |
+| layout/ | The Magic script that draws `vdta_core` |
 | rtl/ | The trim logic |
 | benches/ | ngspice decks, and benches/post/ with the waveform measurements |
 | signoff/ | The sign-off configuration, the rows of the specification and the pending list |
 | tests/ | Unit tests, the logic testbench, and their cases |
-| doc/ | Design review, design notes and mode-change results |
+| doc/ | Design review, design notes, crossing and mode-change results, and the layout picture |
+| scripts/ | The crossing and mode-change runs and the layout picture |

@@ -32,6 +32,8 @@ Figures in this section are from the system deck at tt on the schematic, or from
 - Sharing one cascode among the units of each DAC group (their drains are one node) took the DAC from 612 to 352 devices and the CPU time of a 300 us copy of the system deck from 114 s to 85 s at tt.
 - A step limit of 200 ns instead of 100 ns took that copy to 74 s, and its `vi` crossings drifted by only 0.05% at tt. In the full configuration run, though, the fast corner's envelope jumped by up to 60% within two cycles, again and again, and the amplitude loop row failed (63% overshoot, t90 122 us). The same deck with 100 ns at the same code scale gave 2.9% and 41.7 us, and with 200 ns at the earlier code scale 37.6% and 424 us, so the step, not the circuit, made the jumps. The system deck keeps 100 ns.
 
+- With the track-and-hold detector of the amplitude loop, a system run at one corner no longer finished within 40 minutes when eight ran side by side. Copies of the system deck cut to 0.25 ms at tt, four at a time, took 262 s of CPU with the extracted core and both detectors, 205 s with the negative detector taken out, 257 s with the core's schematic and both detectors, and 190 s with the schematic and one detector. Each detector's hold window is a cascade of logic edges twice a period, and the solver's step must climb back to 100 ns after each, so the second detector costs about 28% and the extraction about 2%. On the same copy, `trtol=14` took 314 s, `reltol=5e-3` 311 s, `vntol=1e-5` with `abstol=1e-11` 324 s, and 20 fF on each logic node of the detector (slower edges) 330 s. None was taken.
+- The system deck now ends 350 us after the re-enable (1.75 ms in place of 1.95 ms), about 10% less time. The re-enable's figures read the last 100 us as the settled amplitude.
 ## Trim range
 - With the reference mirror at 37 units, the search ended at code 34 at tt, 58 at slow and 22 at fast, and two of the ten mismatch samples at slow ran out of range at code 63 (one of them at 98.6 kHz). Code 63 gave only 103.3 kHz at slow, and code 0 gave 77.1 kHz at fast, so the window sat high in the DAC's range. The reference mirror now has 35 units, which raises every DAC current by 5.7% and moves the codes down by about four steps. The bias currents of the VDTA benches follow the DAC (0.805, 1.178 and 1.710 uA at codes 0, 26 and 63 at tt).
 
@@ -118,6 +120,8 @@ Figures here are from the peak_detector, agc_ota_ac and loss_excess_dc benches (
 - With these changes the system deck at tt (`signoff sim`, no samples) read `amp_mv` 98.97, `thd_pct` 0.42, `h2_mv` 0.354, `h3_mv` 0.223, `env_overshoot_pct` 2.9, `t90_us` 41.8 and `idd_ua` 25.31, against 105.5, 0.99, 0.98, 0.32, 2.3, 41.8 and 25.0 before. The amp_step bench at slow (code 32, nominal) shows the envelope creeping from 84.9 mV just after `run` to 90.8 mV at 1 ms, against 89.8 mV of `vamp - vcm`, and read `pm_deg` 65.7 (67.5 before); at tt it read 73.6 (70.5 before). At fast with 1.62 V the system deck read `amp_mv` 87.6 and `thd_pct` 1.59, with `h2_mv` 1.39 and `h3_mv` 0.05. Folded over a period, the residual there is a smooth second harmonic with no step. DC decks at the same condition give under 1 nA of second-harmonic current from the excess pair, the loss pair and the preset switches at 88 mV peak, against about 26 nA that the residual needs, so that second harmonic comes from another block.
 - The system post stops with "fewer than 16 periods of vi before the first code change" in these runs, because the code reads 0, not 32, just after `en` rises. The figures above come from the same post with the first-count figure left out.
 - Six of the ten slow mismatch samples were run as copies of the system deck cut to 0.45 ms (seeds 1 to 6, the netlist of this revision, with the logic's search). None had settled: `vi` still crept by 1 to 4 mV per 100 us at the end, with `vctrl` still rising. At the end the amplitude read 95.4, 89.3, 105.6, 94.7, 111.2 and 108.7 mV against 90 mV of target, and no cycle before the end exceeded the last by more than 1.8%. In the same runs the peak of `vi` stood 4 to 17 mV above `vcm` + 90 mV, and the mean of `vi` sat -5 to +7 mV from `vcm`. The detector compares the positive peak of `vi` with `vamp`, which is referred to `vcm`, so an offset of `vi`'s own mean (set by gmF's input offset) goes straight into the amplitude. The agc_ota offset over ten seeds (0.9 to 3.4 mV at slow, `vctrl` at 0.91 V), the ladder's `vamp - vcm` (89.0 to 90.3 mV over six seeds) and the detector's bench error (-0.19 and -0.37 mV over two seeds) are each too small to explain the spread.
+- Fix: the loop now regulates the peak-to-peak amplitude. A second copy of the detector, with `vq` and `vcm` swapped at its comparator, samples `vi`'s negative peak into `vpn`, and the ladder has a tap `vaml` one unit below `vcm`. The integrating transconductor became a differential-difference stage: pair A compares `vpk` with `vamp` and pair B compares `vaml` with `vpn`, both into the one long mirror, so the integrator holds `vpk - vpn` at `vamp - vaml` and the mean of `vi` drops out. Each pair runs on half of the old tail (three units of an eight-unit diode, 4.7 nA), so the integrator's gain for the amplitude is unchanged. The proportional path still compares `vpk` with `vamp`; in steady state its output is a fixed offset that the integrator absorbs. The second detector has its own 1 uA bias (`ibn`) from bias_gen. Block benches at tt: `err_mv` 0.41 and `errn_mv` -0.62, a step of 0.15 and -0.18 mV in `vi` as each track switch closes, `pm_deg` 68.4 at a crossover of 3.27 kHz in the agc_ota AC bench (68.5 and 3.28 before), `vcm_minus_vaml_mv` 99.77 in the ladder bench. At slow and fast the detector bench reads `errn_mv` -0.39 and -0.78.
+- The negative detector's first stage was first held at `vaml` while `run` was low, like its second stage. `vi` is preset to `vamp`, so when the track switch closed after `run` rose, 300 fF 200 mV below `vi` would pull `vi` down by about 2.9 mV. The first stage of each detector is now held at `vi`'s preset level (`vpre`, which is `vamp` for both), and only the second stage at its reference.
 ## Drawn core (vdta_core)
 The drawn core holds the VDTA's transistors, its phase-lead capacitors and both timing capacitors. `make layout` draws it with `layout/vdta_core.tcl` into build/layout/vdta_core.gds, and `make layout-png` draws doc/vdta_core_layout.png from it outside CI. The script places the kit's generated devices from a table at its top (one row a device, with its size and its four nets) and a list of placement rows, so a change of size or of a connection is a change of one table row. A device that the table holds and the rows do not place stops the build. The schematic is spice/vdta_core.spice, the VDTA netlist with its wire estimates taken out and the 32 capacitor units added.
 
@@ -131,16 +135,18 @@ Each row's terminals rise on metal2 stubs to one metal3 track a net in the chann
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 103,418 um2 | `signoff run signoff/vdta_core.toml`, vdta_core.area_um2 |
-| wiring capacitance | 4,263 fF | same run, vdta_core.wiring_fF |
-| lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.10 / 89.39 / 90.76 deg | same run, core_phase bench on the extracted core |
-| lag on the schematic, tt / slow / fast | 89.46 / 88.76 / 90.08 deg | `signoff sim signoff/vdta_core.toml core_phase --corner tt,slow,fast --schematic` |
+| area | 109,054 um2 | `signoff run signoff/vdta_core.toml`, vdta_core.area_um2 |
+| wiring capacitance | 4,294 fF | same run, vdta_core.wiring_fF |
+| lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.03 / 89.30 / 90.70 deg | same run, core_phase bench on the extracted core |
+| lag on the schematic, tt / slow / fast | 89.37 / 88.65 / 90.01 deg | `signoff sim signoff/vdta_core.toml core_phase --corner tt,slow,fast --schematic` |
+| negative conductance of the core at `vi`, 100 kHz, tt / slow / fast | 0.48 / 0.17 / 0.89 uS extracted, against 0.49 / 0.24 / 0.83 uS for the 21 um leads on the schematic | AC deck of the core alone, outside the configuration |
 
 The core_phase bench drives `vi` through 1 kOhm and `vif` from `vi` through 5 kOhm (the preset's gate), feeds the biases from 1.265 uA sources (the DAC at code 26, tt), feeds `vcm` through 220 kOhm with 4 pF as the ladder does, and loads `vq` with 1 pF of gate. A servo on the drive's DC level holds `vq` at `vcm`. Because it moves `vi` and `vif` together, it leaves the ratio of `vq` to `vi` untouched. On the final layout, the preset's own transmission gate in place of the 5 kOhm moves the lag by under 0.01 degrees.
 
 The lag was first centred with gmF's phase-lead capacitors at 18.5 um and `vcm` fed from 10 kOhm and 20 pF, which read 90.85 / 90.26 / 91.41 degrees extracted at tt / slow / fast. Feeding `vcm` as the ladder does and the biases at the DAC's code-26 current put fast at 91.44 degrees, only 0.06 inside the limit. Widening the two lead capacitors to 20.5 um (in the netlist and the script) took about 0.7 degrees off at every corner, which centres the three corners in the 88.5 to 91.5 degree window with at least 0.74 degrees to spare (the run in the table above).
 
 Failures met while drawing:
+- With the drawn core in the system deck, the envelope ran away after `run` rose at every corner (tt: from 100 to 550 mV peak within 250 us, then 80 mV with a wobble after the search, `env_overshoot_pct` 618, trim code 19 and 88.7 kHz, in a `signoff sim` run at tt, slow and fast on the extracted core). Copies of the system deck cut to 0.25 ms showed that the schematic core settled near 104 mV with or without the second detector, and the extracted core ran away with or without it, so the cause was the extraction. An AC deck that drives `vi` of the core alone (the core_phase bench's drive without its source resistance) and reads the real part of the admittance at 100 kHz gave a negative conductance of 0.49, 0.24 and 0.83 uS on the schematic at tt, slow and fast, and 0.95, 0.61 and 1.37 uS on the extracted core. Removing the extracted capacitance of one net at a time put nearly all of the difference on gmS's follower outputs and mirror gates (0.02 to 0.07 uS each), the same wiring that had added lag to gmF. The core_phase row reads gmF's lag alone, so gmS's extra lag had gone unseen, and the loop's preset and range were set for the schematic's conductance. gmS's two lead capacitors went from 21 to 24.5 um, which gives 0.48, 0.17 and 0.89 uS on the extracted core. The cap's outline in the script now keeps 1.1 um above and below its plate, because the taller cap first put its bottom plate 0.5 um from the channel's metal3 (capm.2b_a, capm.11). A rectangular 21 by 28.6 um cap of the old height, tried first, shorted `vq` to `vdd` in LVS through its wider footprint and was not taken. `signoff run signoff/vdta_core.toml` then passed with an area of 109,054 um2, 4,294 fF of wiring and a lag of 90.03, 89.30 and 90.70 degrees at tt, slow and fast.
 - Magic's `move by` did not take the x offset of a generated device ("Coordinate value cannot be parsed"), so the devices landed on one column. Devices are now moved with `move to`, from their lower-left corner.
 - The generator's lower gate pad on a 0.15 um gate (0.29 by 0.23 um) is under the metal1 minimum area, so Magic and KLayout both flagged met1.6. The script grows the unused pad. The n-tap of each deep n-well ring first failed li.5 and li.6, and the stacked via3 and via2 pads failed the metal3 minimum area. Both pads were enlarged.
 - With the generator's full metal4 top plates, the extraction added 1.1 pF from each of `vi` and `vq` to `vss`, because it counts metal4 over metal3 inside each unit in parallel with the MIM itself. Physically the MIM's own top plate shields that field. The plates' metal4 now covers a fifth of each unit (ccov 20).
