@@ -107,26 +107,26 @@ The first circuit was read with its netlists, its CI run and its system waveform
      - The amplitude sat 5.5% high at tt and moved by -7 to +14% with mismatch.
      - high
      - The integrating OTA's input pair became an n pair on a long p mirror, which took its systematic offset from 5.9 to -1.0 mV. The remaining spread came from the mean of ``vi``, which gmF's input offset moves by up to 7 mV while the detector compared the positive peak with a tap referred to ``vcm``. The loop now regulates the peak-to-peak amplitude: a second detector samples the negative peak, and the OTA is a differential-difference stage that holds ``vpk - vpn`` at ``vamp - vaml`` (see the design notes and the third review below).
-     - Rows amplitude (three corners) and amplitude_mismatch (85 to 115 mV over the ten slow samples); the spread against the slow nominal is given in the README from the same run.
+     - Rows amplitude (three corners) and amplitude_mismatch (85 to 115 mV over the ten slow samples). The full run at revision 6af6db5 (extracted core) read 99.80 mV at tt, so the centring holds. Over the slow samples it read 83.4 to 92.3 mV against 89.07 mV nominal (-6.3 to +3.6%, nine samples; sample 2 gave no value, see the co-simulation note in the design notes): two samples miss both 85 mV and the 5% aim, because at slow the envelope sags after ``run`` and still creeps when the amplitude is read. amplitude_mismatch is on the pending list with these figures.
    * - C3
      - The untrimmed frequency moved by 5 to 6% (one sigma) with mismatch, and one slow sample needed more than code 63.
      - high
      - Each matched device of the VDTA is about four times larger at the same W/L, and the mirror that gives ``idac`` in bias_gen sixteen times. The range bench over the ten slow samples gives a sigma of 2.1% at code 32 (3.7% before). The DAC base went to 52 units and its reference to 31, which puts 100 kHz between codes 25 and 26 at tt with steps of at most 1.44%. Holding three sigma at both ends of every crossing would need a range about 6% wider, which six bits with steps under 1.5% cannot give at n near 0.75. The window is centred between the two crossings that bind (1.3 and 1.6 sigma, see the design notes).
-     - Range bench at every crossing (doc/crossings.md); rows trim_code_mismatch (final code 1 to 62 over the slow samples) and untrimmed_spread (printed).
+     - Range bench at every crossing (doc/crossings.md); rows trim_code_mismatch (final code 1 to 62 over the slow samples) and untrimmed_spread (printed). In the full run at revision 6af6db5 the first count at code 32 read 82.1 to 86.6 kHz over nine slow samples (83.87 kHz nominal) and the search ended at codes 51 to 60 (56 nominal). The crossings show the window too narrow at slow_hot_low, where code 63 gives 100.1 kHz and the search ends at 63; that crossing is on the pending list.
    * - C4
      - Start-up overshoot reached 26.7% in slow sample 3 against 20%.
      - medium
      - The preset's ``vctrl0`` replica gave a loss that missed the excess conductance by 5.9% (one sigma) over the slow samples, mostly through the 8 um2 mirrors that set the gains of the excess pair and of the loss pair's output and tail. These mirrors are now 32 to 64 um2 (3.7%). The replica runs at 1.5 times the balance tail, because the loop settles above the balance point once the detector no longer kicks ``vi``.
-     - Row amp_loop_mismatch (``env_overshoot_pct`` at most 20% over the slow samples).
+     - Row amp_loop_mismatch (``env_overshoot_pct`` at most 20% over the slow samples). The full run at revision 6af6db5 read 0.9 to 33.4% over nine slow samples (two above 20%) and 48.8% at fast (row amp_loop_stability). The replica's fixed ratio of 1.5 misses the loss that the loop needs with the drawn core, about 1.2, 1.5 and 2.0 times gx at slow, tt and fast, so the envelope sags at slow and overshoots at fast; an attack path and a release path in the agc_ota were tried on copies and not taken (design notes). Both rows are on the pending list.
    * - C6
      - Enabled during a slow supply ramp, the envelope reached 650 mV and the loop took about 600 us to recover.
      - medium
-     - The README states the operating condition: ``en`` rises only after ``vdd`` is inside 1.62 to 1.98 V. The supply ramp and a disturbance to about three times the amplitude are recorded by ``make mode-changes``. The loop's large-signal recovery was not changed (see doc/mode_changes.md for the recovery times).
+     - The README states the operating condition: ``en`` rises only after ``vdd`` is inside 1.62 to 1.98 V. The supply ramp and a disturbance to about three times the amplitude are recorded by ``make mode-changes`` (revision c3b8b75, extracted core, tt): the ramp's envelope peaked at 610 mV and came back within 10% 1078 us after the ramp ended, with the search ending at code 31 and 98.56 kHz; the disturbance drove the envelope from 98.7 to 261 mV and it recovered in 528 us. The loop's large-signal recovery was not changed. Its integrator slews at 9.4 nA into 19 pF (0.5 mV/us), and the attack and release paths tried for the overshoot at fast (design notes, amplitude loop at the corners) did not bring that overshoot within 20% and were not taken.
      - ``make mode-changes``, doc/mode_changes.md.
    * - C5
      - One system run cost about 12.5 CPU minutes, and CI took 24 minutes before the extracted core, the model and the faults.
      - medium
-     - The system deck ends 350 us after its re-enable (1.75 ms in place of 1.95 ms). The track-and-hold detectors made each run costlier than the review measured: a 0.25 ms copy shows that each detector's logic edges cost about a quarter of the run, and none of the solver options tried made it cheaper (design notes). The faults are aimed at short benches.
+     - The system deck ends 350 us after its re-enable (1.75 ms in place of 1.95 ms). The track-and-hold detectors made each run costlier than the review measured: a 0.25 ms copy shows that each detector's logic edges cost about a quarter of the run, and none of the solver options tried made it cheaper, KLU included (design notes). The faults are aimed at short benches. Not fixed: with the extracted core and both detectors one system run needs about 24 CPU minutes when eight run side by side on the 8 cores, and the configuration runs thirteen system decks, three range decks and three amplitude step decks, so ``.ci/run`` took 4503 s (75 minutes) on 8 cores on a clean clone at revision c3b8b75, with ``make mode-changes`` (four runs) beside it for its last 45 minutes, against the aim of about 30 minutes.
      - The time of ``.ci/run``.
 
 Review of the plan for the remaining work

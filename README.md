@@ -24,51 +24,57 @@ The analog top `imagquad_analog` (spice/imagquad_analog.spice) connects the bloc
 
 ## Results
 
-All figures come from the schematic (transistors with junction areas and estimated wire loads). Nothing is extracted yet, and the model does not exist yet. The system-level figures come from `signoff run signoff/imagquad.toml` on this revision (the system, range and amplitude step benches, about 25 minutes on 8 cores), which writes them to build/signoff/imagquad/spec/values.csv. The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance, and the fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance.
+The system-level figures below come from one run of `signoff run signoff/imagquad.toml` at revision 6af6db5, whose netlists are those of this revision. The system, range and amplitude step benches simulate `vdta_core` as extracted by Magic (capacitance only) and every other block on its schematic (transistors with junction areas and estimated wire loads). The run wrote them to build/signoff/imagquad/spec/values.csv; the mismatch ranges are read from that run's ten slow samples, of which sample 2 gave no value (ngspice's co-simulation reported a time reversal, see doc/design_notes.md). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance, and the fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The real-number model does not exist yet.
 
-| Figure | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Enable to trim done (us) | at most 1200 | 1062.3 | 1065.3 | 1001.3 | system |
-| Trim code found | 1 to 62 | 29 | 51 | 18 | system |
-| Frequency after trim (kHz) | 98 to 102 | 99.61 | 99.69 | 99.99 | system |
-| Lag of `vq` behind `vi` (deg) | 87 to 93 | 90.27 | 90.17 | 90.32 | system |
-| Lag over ten mismatch samples (deg) | 87 to 93 | | 90.14 to 90.19 | | system |
-| Amplitude of `vi` (mV peak) | 85 to 115 | 105.5 | 95.6 | 113.3 | system |
-| THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.99 | 0.79 | 1.90 | system |
-| Start-up to 90% amplitude (us) | at most 500 | 41.8 | 61.9 | 41.7 | system |
-| Start-up over ten mismatch samples (us) | at most 500 | | 41.6 to 284.1 | | system |
-| Supply current after trim (uA) | at most 50, tt only | 25.0 | | | system |
-| Envelope overshoot (%) | at most 20 | 2.3 | 7.8 | 2.1 | system |
-| Amplitude loop margin from a kick of the settled envelope (deg) | at least 50 (the project's own row) | 70.5 | 67.5 | 68.0 | amp_step |
-| Size of that kick (%) | -15 to -5 (the project's own row) | -9.6 | -8.9 | -9.8 | amp_step |
-| Frequency at code 0 (kHz) | at most 98 | 72.5 | 61.1 | 80.5 | range |
-| Frequency at code 63 (kHz) | at least 102 | 126.7 | 107.4 | 141.0 | range |
-| Frequency at code 32, untrimmed (kHz) | reported | 102.1 | 86.5 | 113.6 | range |
-| Largest step between codes (%) | at most 1.5 | not measured, the model is not built | | | |
-| Model against transistors (%) | at most 3 | not measured, the model is not built | | | |
-| VDTA and capacitor core area (um2) | reported | not measured, no layout yet | | | |
+| Figure | Limit | tt | slow | fast | Over nine slow mismatch samples | Bench |
+|---|---|---|---|---|---|---|
+| Enable to trim done (us) | at most 1200 | 1158.2 | 1075.3 | 999.3 | 1062.3 to 1092.3 | system |
+| Trim code found | 1 to 62 | 32 | 56 | 18 | 51 to 60 | system |
+| Frequency after trim (kHz) | 98 to 102 | 99.97 | 100.10 | 99.87 | 99.85 to 100.50 | system |
+| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.90 | 89.29 | 90.64 | 89.11 to 89.39 | system |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 99.80 | 89.07 | 106.80 | 83.4 to 92.3 (missed, two samples) | system |
+| THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.28 | 0.22 | 0.87 | 0.18 to 0.31 | system |
+| Start-up to 90% amplitude (us) | at most 500 | 41.9 | 41.9 | 51.9 | 41.7 to 41.9 | system |
+| Supply current after trim (uA) | at most 50, tt only | 28.3 | | | | system |
+| Envelope overshoot (%) | at most 20 | 2.3 | 11.1 | 48.8 (missed) | 0.9 to 33.4 (missed, two samples) | system |
+| Frequency of the first count at code 32 (kHz) | reported | 99.97 | 83.87 | 114.57 | 82.1 to 86.6 | system |
+| Amplitude loop margin from a kick of the settled envelope (deg) | at least 50 (the project's own row) | 77.1 | no value | 77.5 | not run | amp_step |
+| Size of that kick (%) | -15 to -5 (the project's own row) | -9.0 | no value | -9.3 | not run | amp_step |
+| Frequency at code 0 (kHz) | at most 98 | 70.49 | 58.60 | 80.59 | | range |
+| Frequency at code 63 (kHz) | at least 102 | 123.21 | 104.05 | 140.85 | | range |
+| Frequency at code 32, untrimmed (kHz) | reported | 99.95 | 83.87 | 114.60 | | range |
+| Loss at the preset (uS) | 1.2 to 2 (the project's own row) | 1.59 | 1.50 | 1.69 | | loss_excess_dc |
+| Largest step between codes (%) | at most 1.5 | not measured, the model is not built | | | | |
+| Model against transistors (%) | at most 3 | not measured, the model is not built | | | | |
+| VDTA and capacitor core area (um2) | reported | 109,054 (bounding box of the drawn core) | | | | layout |
 
-One of the ten mismatch samples at slow ends its search at code 63, outside the valid range, and another overshoots by 26.7% after start-up. Neither is judged by a row of the specification, and both are on the pending list.
+The amplitude loop misses three things in this run, all on the pending list with their causes. At fast the envelope overshoots by 48.8% after `run` rises, at slow it sags after `run` and creeps back over about 1 ms, so the amp_step bench at slow stops before its kick and two slow samples read their amplitude low, and one slow sample's re-enable reads as a 33.4% overshoot. The preset of the loop's control voltage is right at tt only: the drawn core's negative conductance grows from slow to fast, and the preset does not follow it (doc/design_notes.md, "Amplitude loop at the corners with the drawn core").
 
-The shortest bench of each block gives these figures at tt (`make blocks`, schematic):
+The drawn core alone is signed off by `signoff run signoff/vdta_core.toml` (SIGNOFF PASS): Magic and KLayout DRC, LVS, and the lag of `vq` behind `vi` through gmF at 100 kHz on the extracted core, 90.03, 89.30 and 90.70 degrees at tt, slow and fast (88.5 to 91.5).
+
+![vdta_core layout](doc/vdta_core_layout.png)
+
+The crossings of the specification's ranges (`make crossings`, the same revision) are in doc/crossings.md. Their misses (the envelope's overshoot at three crossings and the trim window at slow_hot_low) are on the pending list.
+
+The shortest bench of each block gives these figures at tt (`signoff sim signoff/imagquad.toml BENCH --corner tt`, one bench at a time on this revision; vdta_dc and vdta_ac simulate the drawn core as extracted by Magic, the other benches their blocks' schematics):
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
-| vdta | gm at codes 0, 26 and 63 of the DAC's current (uS) | 9.66, 13.00, 17.13 | vdta_dc |
-| vdta | n, the exponent of gm against bias current | 0.76 | vdta_dc |
-| vdta | large-signal gm rise at 100 mV (%) | 4.0 | vdta_dc |
-| vdta | third harmonic of the output current at 100 mV (%) | 0.96 | vdta_ac |
-| vdta | phase lag of gmF and gmS at 100 kHz (deg) | 0.33, 1.06 | vdta_ac |
-| bias_dac | output at codes 0, 26 and 63 (uA) | 0.805, 1.178, 1.710 | bias_dac_dc |
-| bias_dac | largest step between codes (%) | 1.79 | bias_dac_dc |
-| ref_ladder | `vcm`, `vamp - vcm` | 0.900 V, 99.8 mV | ref_ladder |
-| ref_ladder | preset taps settled to 1 mV after enable (us) | 15.8 | ref_ladder |
+| vdta_core | gm at codes 0, 26 and 63 of the DAC's current (uS) | 10.71, 14.62, 19.24 | vdta_dc |
+| vdta_core | n, the exponent of gm against bias current | 0.738 | vdta_dc |
+| vdta_core | large-signal gm rise at 100 mV (%) | 3.0 | vdta_dc |
+| vdta_core | third harmonic of the output current at 100 mV, gmF and gmS (%) | 0.68, 0.86 | vdta_ac |
+| bias_dac | output at codes 0, 26 and 63 (uA) | 0.843, 1.265, 1.865 | bias_dac_dc |
+| bias_dac | largest and smallest step between codes (%) | 1.92, 0.88 | bias_dac_dc |
+| ref_ladder | `vcm`, `vamp - vcm`, `vcm - vaml` | 0.900 V, 99.77 mV, 99.77 mV | ref_ladder |
+| ref_ladder | preset taps settled to 1 mV after enable (us) | 16.8 | ref_ladder |
 | comparator | hysteresis (mV), delays (ns) | 10.2, 388 and 401 | comparator |
-| peak_detector | error at 100 mV and 100 kHz (mV) | -0.19 | peak_detector |
-| agc_ota | loop crossover (kHz), zero (kHz), phase margin (deg) | 2.64, 0.64, 66.1 (run alone after the integrating capacitor went to 19 pF) | agc_ota_ac |
-| loss_pair | gx, and gl at the preset `vctrl0` (uS) | 1.04, 1.49 | loss_excess_dc |
+| peak_detector | error of the positive and negative detectors at 100 mV and 100 kHz (mV) | 0.41, -0.50 | peak_detector |
+| peak_detector | step of `vi` as each track switch closes (mV) | 0.15, -0.18 | peak_detector |
+| agc_ota | loop crossover (kHz), zero (kHz), phase margin (deg) | 3.27, 0.50, 68.4 | agc_ota_ac |
+| loss_pair | gx, and gl at the preset `vctrl0` (uS) | 1.04, 1.59 | loss_excess_dc |
 
-Re-enables after a 10 us and a 200 us disable are recorded in doc/mode_changes.md (`make mode-changes`, schematic, tt).
+Re-enables after a 10 us and a 200 us disable, a supply ramp with `en` high and a large amplitude disturbance are recorded in doc/mode_changes.md (`make mode-changes` at tt, extracted core, written at revision c3b8b75 while only documents differed from it; its reference waveform was the tt system run of the full run at 6af6db5).
 
 The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -95,7 +101,7 @@ The project needs the `signoff` command, installed on the design machine, to jud
 
 `en` must rise only after `vdd` lies within 1.62 to 1.98 V. Enabled while the supply still ramps, the preset and the first counts run on a low supply, the envelope grows far past its target as the supply rises, and the search judges its first codes in that swing (doc/mode_changes.md records such a case).
 
-When `en` rises, the bias and the reference ladder turn on while `run` is low. The preset switches hold `vi` at `vamp` and `vq` at `vcm` for 32 clock cycles, so the oscillation starts at its target amplitude. A low-resistance boost string in the ladder charges the taps, and the capacitors on them, within the preset, and the amplitude loop's control voltage and its capacitor are held at their balance point. The logic then loads code 32, waits four periods of `sq`, and judges six codes from the most significant bit down, each over 16 periods of `sq`. `done` rises after the sixth judgement, 1.0 to 1.1 ms after enable. The first judgement runs while the envelope still sags a little after `run`, which makes code 32 read slow by 0.1 to 0.4%, so a search that ends at 32 counts code 32 once more and takes 31 if that count reads fast; it still ends within about 1.16 ms. With `keep` high at the next enable, the held code is used at once, but only if the last search ended without `fail` and no reset came since. Otherwise a new search is made. If `sq` has no edge for 64 clock cycles, the search ends with `fail` high and code 32.
+When `en` rises, the bias and the reference ladder turn on while `run` is low. The preset switches hold `vi` at `vamp` and `vq` at `vcm` for 32 clock cycles, so the oscillation starts at its target amplitude. A low-resistance boost string in the ladder charges the taps, and the capacitors on them, within the preset, and the amplitude loop's control voltage and its capacitor are held at their balance point. The logic then loads code 32, waits four periods of `sq`, and judges six codes from the most significant bit down, each over 16 periods of `sq`. `done` rises after the sixth judgement, 1.0 to 1.16 ms after enable in the full run. The first judgement runs while the envelope still sags a little after `run`, which makes code 32 read slow by 0.1 to 0.4%, so a search that ends at 32 counts code 32 once more and takes 31 if that count reads fast; it still ends within about 1.16 ms. With `keep` high at the next enable, the held code is used at once, but only if the last search ended without `fail` and no reset came since. Otherwise a new search is made. If `sq` has no edge for 64 clock cycles, the search ends with `fail` high and code 32.
 
 ## Building and testing
 

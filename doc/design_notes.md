@@ -154,3 +154,28 @@ Failures met while drawing:
 - On the first VDTA netlist, with every spine in the central bundle, the extracted core lagged 0.7 degrees more than the schematic at tt (90.96 against 90.29). Removing the wiring capacitance of one net at a time from the extracted netlist showed that the follower outputs (`f_pos_down`, `f_pos_up`) and the output mirror gates (`f_top1`, `f_bot2`) carry nearly all of it, because the followers run at about 0.34 uA and a few tens of fF matter there. Local metal4 spines took 0.17 degrees off.
 - The settled VDTA netlist has larger units, split mirror references and new phase-lead capacitors. Its gmS capacitors were first drawn with only their terminals mirrored, so the top plate's metal4 lead crossed the bottom plate's own metal4 strip, and LVS found `s_top1` and `s_bot2` on `vq`. The cells are now flipped. The slot widths then took the gmS twin's sides the wrong way round, which put two metal2 stubs 0.11 um apart beside those capacitors (met2.2).
 - On the settled netlist the first drawing lagged about 1.0 degree more than the schematic at every corner, so fast read 91.76 degrees against the limit of 91.5. Part of it is the wells, which the schematic does not hold: the n-wells of the p followers put about 49 fF from `f_pos_up` to `vss`, and the isolated p-well of the n followers about 37 fF from `f_pos_down` to `vdd`. The rest is wire. Splitting the isolated row so that the followers sit beside their sinks and the pairs beside their mirrors, clustering each follower's sink, source and off switch, giving those nets the lowest tracks and the shortest stubs, moving the output cascode into the output mirror row and tightening the deep n-well margin and the device gaps brought fast to 91.41 degrees. Wider track pitch (1.8 um) and plain alphabetical tracks both made it worse.
+
+## Amplitude loop at the corners with the drawn core
+Figures here are from the full run of `signoff run signoff/imagquad.toml` at revision 6af6db5 (the extracted core, every other block on its schematic; the values are in build/signoff/imagquad/spec/values.csv of that run), from the loss and excess bench run alone at tt, slow and fast, and from copies of that run's system decks at tt, slow and fast cut to 0.3 to 0.4 ms, with `vctrl`, `vpk`, `vpn` and the agc_ota's internal nodes saved.
+
+- At tt the loop does what it should: `amp_mv` 99.80, `thd_pct` 0.28 and `env_overshoot_pct` 2.3. The preset puts `vctrl` at 0.849 V, and the loop settles near 0.845 V at code 32.
+- At fast the envelope overshot by 48.8% (row at most 20). The preset puts `vctrl` at 0.790 V when `run` rises (the loss and excess bench gives a `vctrl0` of 0.786 V), and the loop needs about 0.875 V at code 32. The envelope grew from 107 to 161 mV within 120 us of `run`, while `vpk - vamp` reached 52 mV and the integrator slewed at its limit, 9.4 nA into 19 pF (0.5 mV/us). The search then ran on a falling envelope, and after the bench's re-enable the envelope reached 149 mV again.
+- At slow the envelope sagged instead. The preset puts `vctrl` at 0.897 V (gl 1.50 uS against gx 0.99 uS in the loss and excess bench), and the loop settles at about 0.82 V at code 32. After `run` the envelope fell from 88 to 74 mV within 20 us and came back to 89 mV only about 1.1 ms later. With `vpk - vamp` and `vaml - vpn` both near -15 mV, the integrator's two pairs (4.7 nA tails, about 0.07 uS each) give about 2 nA, so `vctrl` fell by only about 0.1 mV/us. The amp_step bench at slow therefore stopped on its own check (the envelope drifted by 3.87% before the kick), and two of the ten slow mismatch samples read 83.4 and 83.6 mV (row at least 85), because the amplitude is read while it still creeps. In sample 8 the re-enable's sag (to about 60 mV) was read as a 33.4% overshoot over a low settled value.
+- The cause at both ends is the preset. The replica sets `vctrl0` at 1.5 times the loss tail at which gl equals gx, which is right at tt, where the VDTA's negative conductance at `vi` is about 0.48 uS. That conductance comes from the transconductors' excess phase and grows with gm and frequency: 0.17, 0.48 and 0.89 uS at slow, tt and fast at 100 kHz (the core's AC deck), more at code 32 at fast (about 114 kHz). The loss that the loop needs is then about 1.2, 1.5 and 2.0 times gx at slow, tt and fast, against the replica's fixed 1.5. The loop's own pace cannot make up for it: its zero at 0.5 to 0.6 kHz sets a tail of about 300 us, and more integrator gm would move the zero up unless the 19 pF grows with it.
+- Tried and not taken, each on the same three copies: (1) an attack path in the agc_ota, a pair of 8 by 4 um on 250 nA whose `vpk` side feeds a diode above a 137.5 nA threshold source, so that it adds up to about 110 nA into `vctrl` once `vpk` stands about 7 mV above `vamp`, with its tail switched on by `run`. The tail node's step at `run` kicked `vpk` down by 94 mV through the pair's gate, and `vctrl` fell to 0.43 V at tt. (2) The same pair at 4 by 2 um with its tail on whenever `en` is high: the fast peak fell from 161 to 147 mV, still 37% over the settled value, and tt and slow did not change. (3) The same with a mirror-image release path that takes up to 110 nA out of `vctrl` once `vpk` stands 7 mV below `vamp`: fast peaked at 144 mV, and at slow the envelope still sat at 74 to 79 mV over the first 300 us. The netlist keeps the agc_ota without either path. The rows amp_loop_stability, amp_disturbance, amp_kick, amplitude_mismatch and amp_loop_mismatch stay on the pending list with these figures.
+- Crossings (doc/crossings.md, same revision) show the same preset error: `env_overshoot_pct` 56.4% at fast_hot_low, 58.8% at fast_cold_high and 101.5% at ss_low_rc_hot, and 11 to 18% at the other four crossings that gave figures. slow_hot_low needs more than code 63 (code 63 gives 100.1 kHz there), so the trim window is too narrow at that crossing.
+
+## Co-simulation time reversal
+- In slow mismatch sample 2 of the full run and in the system bench at ss_low_rc_cold of the crossings, ngspice's d_cosim printed "XSPICE time is behind vtime" and then "Error: time reversal" from the Icarus shim (at 0.46 ms and 1.02 ms). ngspice backed up a time step after the trim logic had already advanced to a later time; d_cosim has no rollback. signoff takes no value from such a run, so every mismatch row reads as an error in that run. The run itself went on to its end; its waveforms were not used. The bench's clock source and step limit were not changed for this, and the other twelve system decks of that run did not show it.
+
+## Simulation cost and parallel runs
+- One full run at revision 6af6db5 took 6563 s in its spec group, while a `make crossings` with four workers ran beside it for the first 62 minutes. Both were started from their own shell sessions, and the kernel shares the CPU between sessions before it looks at nice values, so the crossings took half of the machine in spite of nice 19. Setting the crossings session's autogroup nice to 19 gave the full run its eight cores back. The earlier reading that the machine behaves like about four cores may have come from the same effect; it was not checked again.
+- Each system run needed about 35 CPU minutes with the extracted core and both detectors (about 27,000 output rows over 1.75 ms). A copy cut to 0.15 ms ran in 87 s of CPU with ngspice's default sparse solver, and with `.options klu` it had reached only 85 us after 4.6 minutes, so KLU was not taken.
+- The comparison of the 1.75 ms system deck against the 1.95 ms one at tt was not run on this revision. The slow corner's creep (above) means that the shorter window reads the amplitude of slowly settling samples low; the longer window would not have settled them either.
+
+## Large-signal recovery and the supply ramp
+Figures from doc/mode_changes.md (`make mode-changes` at tt on the extracted core, revision c3b8b75 with documents edited, the same netlists as 6af6db5).
+
+- Enabled during a 500 us supply ramp, the envelope peaked at 610 mV and came back within 10% of its settled value 1078 us after the ramp ended; the search ended at code 31 with 98.56 kHz, 1198 us after enable, and the amplitude still crept at 82.3 mV at the end. The README states the operating condition for `en`.
+- A charge step into `vq` that drove the envelope from 98.7 to 261 mV recovered in 528 us. The integrator slews at 9.4 nA into 19 pF (about 0.5 mV/us), and the proportional path saturates for errors of a few tens of millivolts, so the recovery is slew-limited. The attack and release paths tried for the overshoot at fast would act on this case too; they were not taken, because they left that overshoot at 37% (above).
+- Re-enables after a 10 us and a 200 us disable at tt: t90 42.3 and 41.8 us, overshoot 1.7 and 1.1%.
