@@ -54,7 +54,7 @@ The drawn core alone is signed off by `signoff run signoff/vdta_core.toml` (SIGN
 
 ![vdta_core layout](doc/vdta_core_layout.png)
 
-The crossings of the specification's ranges (`make crossings`, the same revision) are in doc/crossings.md. Their misses (the envelope's overshoot at three crossings and the trim window at slow_hot_low) are on the pending list.
+The crossings of the specification's ranges (`make crossings`, the same revision) are in doc/crossings.md. Their misses (the envelope's overshoot at three crossings, and at slow_hot_low the trim window, which ends the search at code 63, and an amplitude of 84.4 mV) are on the pending list.
 
 The shortest bench of each block gives these figures at tt (`signoff sim signoff/imagquad.toml BENCH --corner tt`, one bench at a time on this revision; vdta_dc and vdta_ac simulate the drawn core as extracted by Magic, the other benches their blocks' schematics):
 
