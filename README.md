@@ -24,7 +24,7 @@ The analog top `imagquad_analog` (spice/imagquad_analog.spice) connects the bloc
 
 ## Results
 
-The system-level figures below come from one run of `signoff run signoff/imagquad.toml` at revision 6af6db5, whose netlists are those of this revision. The system, range and amplitude step benches simulate `vdta_core` as extracted by Magic (capacitance only) and every other block on its schematic (transistors with junction areas and estimated wire loads). The run wrote them to build/signoff/imagquad/spec/values.csv; the mismatch ranges are read from that run's ten slow samples, of which sample 2 gave no value (ngspice's co-simulation reported a time reversal, see doc/design_notes.md). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance, and the fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The real-number model does not exist yet.
+The system-level figures below come from one run of `signoff run signoff/imagquad.toml` at revision 6af6db5, whose netlists are those of this revision; `.ci/run` on a clean clone at revision 8bd1c39 gave the same values.csv, ended in SIGNOFF OPEN for imagquad and SIGNOFF PASS for vdta_core, and took 3733 s on 8 cores. The system, range and amplitude step benches simulate `vdta_core` as extracted by Magic (capacitance only) and every other block on its schematic (transistors with junction areas and estimated wire loads). The run wrote them to build/signoff/imagquad/spec/values.csv; the mismatch ranges are read from that run's ten slow samples, of which sample 2 gave no value (ngspice's co-simulation reported a time reversal, see doc/design_notes.md). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance, and the fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The real-number model does not exist yet.
 
 | Figure | Limit | tt | slow | fast | Over nine slow mismatch samples | Bench |
 |---|---|---|---|---|---|---|
