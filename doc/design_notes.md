@@ -170,7 +170,7 @@ Figures here are from the full run of `signoff run signoff/imagquad.toml` at rev
 
 ## Simulation cost and parallel runs
 - One full run at revision 6af6db5 took 6563 s in its spec group, while a `make crossings` with four workers ran beside it for the first 62 minutes. Both were started from their own shell sessions, and the kernel shares the CPU between sessions before it looks at nice values, so the crossings took half of the machine in spite of nice 19. Setting the crossings session's autogroup nice to 19 gave the full run its eight cores back. The earlier reading that the machine behaves like about four cores may have come from the same effect; it was not checked again.
-- Each system run needed about 35 CPU minutes with the extracted core and both detectors (about 27,000 output rows over 1.75 ms). A copy cut to 0.15 ms ran in 87 s of CPU with ngspice's default sparse solver, and with `.options klu` it had reached only 85 us after 4.6 minutes, so KLU was not taken.
+- Each system run needed about 35 CPU minutes with the extracted core and both detectors (about 27,000 output rows over 1.75 ms) in that run, where twelve simulations shared the eight cores, and about 24 CPU minutes in the later `.ci/run` on a clean clone, where eight ran side by side and nothing else. A copy cut to 0.15 ms ran in 87 s of CPU with ngspice's default sparse solver, and with `.options klu` it had reached only 85 us after 4.6 minutes, so KLU was not taken.
 - The comparison of the 1.75 ms system deck against the 1.95 ms one at tt was not run on this revision. The slow corner's creep (above) means that the shorter window reads the amplitude of slowly settling samples low; the longer window would not have settled them either.
 
 ## Large-signal recovery and the supply ramp
