@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/imagquad_trim.sv
 
-.PHONY: all rtl netlists layout layout-png synth test unit logic-test signoff ci blocks mode-changes crossings clean
+.PHONY: all rtl netlists layout layout-png synth test unit logic-test signoff ci blocks mode-changes crossings plots clean
 
 all: rtl netlists synth layout
 
@@ -85,6 +85,12 @@ mode-changes: all
 CROSSING_CORES ?= 8
 crossings: all
 	$(PYTHON) scripts/crossings.py doc/crossings.md $(BLOCK_BENCHES) range system -j $(CROSSING_CORES)
+
+# datasheet plots outside CI, from a whole run of signoff/imagquad.toml and doc/crossings.md
+PLOT_RUN ?= build/signoff/imagquad
+plots:
+	$(PYTHON) -m pip install -q matplotlib numpy
+	$(PYTHON) scripts/datasheet_plots.py --run $(PLOT_RUN)
 
 clean:
 	rm -rf build
