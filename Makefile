@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/imagquad_trim.sv
 
-.PHONY: all rtl netlists layout layout-png synth test unit logic-test signoff ci blocks mode-changes crossings clean
+.PHONY: all rtl netlists layout layout-png synth flow test unit logic-test signoff ci blocks mode-changes crossings clean
 
 all: rtl netlists synth layout
 
@@ -49,6 +49,10 @@ synth: build/rtl/imagquad_trim.json
 build/rtl/imagquad_trim.json: $(RTL)
 	@mkdir -p $(@D)
 	yosys -q -p "read_slang $(RTL); synth -top imagquad_trim; check -assert; write_json $@"
+
+# trim logic through the stock OpenROAD flow, about two minutes on two threads
+flow:
+	$(PYTHON) flow/trim_flow.py build/flow
 
 # project tests: measurements and logic
 test: unit logic-test
