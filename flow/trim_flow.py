@@ -25,6 +25,12 @@ def say(text):
     print(f"flow: {text}", file=sys.stderr, flush=True)
 
 
+def tool_environment(folder):
+    """Yosys keeps its history under XDG_STATE_HOME, so every such folder is moved into the run's own."""
+    home = Path(folder) / "home"
+    return os.environ | {f"XDG_{kind}_HOME": str(home / kind.lower()) for kind in ("STATE", "CONFIG", "CACHE", "DATA")}
+
+
 def read(path):
     path = Path(path)
     if not path.is_file():
@@ -176,7 +182,7 @@ def timing(corner, liberty, settings, results, folder):
                                            sdc=settings["SDC_FILE"], folder=folder))
     with open(folder / "sta.log", "w") as log:
         done = subprocess.run([settings["OPENSTA_EXE"], "-no_init", "-no_splash", "-exit", str(script)],
-                              stdout=log, stderr=subprocess.STDOUT, cwd=folder)
+                              stdout=log, stderr=subprocess.STDOUT, cwd=folder, env=tool_environment(folder))
     if done.returncode:
         raise ReportError(f"OpenSTA at {corner} exited with {done.returncode}; see {folder}/sta.log")
     clean_setup(read(folder / "check_setup.rpt"))
@@ -198,7 +204,8 @@ def make(work, targets, log):
     command = ["make", "--no-print-directory", f"--file={os.environ['FLOW_HOME']}/Makefile",
                f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={THREADS}", *targets]
     with open(log, "w") as stream:
-        return subprocess.run(command, cwd=work, stdout=stream, stderr=subprocess.STDOUT, text=True).returncode
+        return subprocess.run(command, cwd=work, stdout=stream, stderr=subprocess.STDOUT,
+                              env=tool_environment(work)).returncode
 
 
 def flow_settings(work):
