@@ -26,9 +26,12 @@ def say(text):
 
 
 def tool_environment(folder):
-    """Yosys keeps its history under XDG_STATE_HOME, so every such folder is moved into the run's own."""
+    """Yosys keeps its history under XDG_STATE_HOME and OpenROAD's picture step wants XDG_RUNTIME_DIR,
+    so every such folder is moved into the run's own."""
     home = Path(folder) / "home"
-    return os.environ | {f"XDG_{kind}_HOME": str(home / kind.lower()) for kind in ("STATE", "CONFIG", "CACHE", "DATA")}
+    (home / "runtime").mkdir(mode=0o700, parents=True, exist_ok=True)
+    folders = {f"XDG_{kind}_HOME": str(home / kind.lower()) for kind in ("STATE", "CONFIG", "CACHE", "DATA")}
+    return os.environ | folders | {"XDG_RUNTIME_DIR": str(home / "runtime")}
 
 
 def read(path):
