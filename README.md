@@ -78,6 +78,23 @@ Re-enables after a 10 us and a 200 us disable, a supply ramp with `en` high and 
 
 The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
+## Trim logic flow
+
+You can build the trim logic `imagquad_trim` into a routed block with `make flow`. It runs the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) on sky130_fd_sc_hd from synthesis to detailed routing and RC extraction, with the configuration and constraints in flow/, and stops there without streaming a GDS. The flow repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, with a 1 MHz clock and a derate of 5% early and late. OpenSTA then times the routed netlist with its extracted parasitics at each corner alone. The script counts the detailed router's DRC entries and the antenna checker's violating nets, checks them against the flow's own metrics, and reads the derate back from the constraints that each timing session holds. It uses two threads and writes only into build/flow (the bench's own folder when `signoff` runs it). A run takes about 80 s of wall time and 100 s of CPU time. The bench `flow` in signoff/imagquad.toml runs the same script once, and its rows are judged at tt.
+
+`signoff sim signoff/imagquad.toml flow --corner tt` at revision 25661a5 gave these figures:
+
+| Figure | Limit | Value |
+|---|---|---|
+| Routing DRC and antenna violations | 0 | 0 |
+| Derate, early and late (%) | at least 5 | 5 |
+| Setup slack at slow (ns) | at least 0 | 16.90 |
+| Hold slack at slow (ns) | at least 0 | 0.337 |
+| Setup slack at fast (ns) | at least 0 | 19.03 |
+| Hold slack at fast (ns) | at least 0 | 0.122 |
+
+The setup slack is that of the 20 ns bound on the paths from the asynchronous inputs to their registers, since every path within the 1 us cycle has more than 490 ns to spare. The hold slack is that of the removal check from the reset synchroniser to the other registers. The routed block holds 325 logic and clock cells, 62 of them registers, and 99 tap cells, 3,598 um2 in all in a core of 7,370 um2.
+
 ## Sign-off
 
 The project needs the `signoff` command, installed on the design machine, to judge its figures. `signoff run signoff/imagquad.toml` runs every bench of the configuration at the tt, slow and fast corners, with ten fixed-seed mismatch samples at slow where the specification asks for them, and compares each figure with its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, so the design is not signed off yet.
@@ -101,11 +118,11 @@ The project needs the `signoff` command, installed on the design machine, to jud
 
 `en` must rise only after `vdd` lies within 1.62 to 1.98 V. Enabled while the supply still ramps, the preset and the first counts run on a low supply, the envelope grows far past its target as the supply rises, and the search judges its first codes in that swing (doc/mode_changes.md records such a case).
 
-When `en` rises, the bias and the reference ladder turn on while `run` is low. The preset switches hold `vi` at `vamp` and `vq` at `vcm` for 32 clock cycles, so the oscillation starts at its target amplitude. A low-resistance boost string in the ladder charges the taps, and the capacitors on them, within the preset, and the amplitude loop's control voltage and its capacitor are held at their balance point. The logic then loads code 32, waits four periods of `sq`, and judges six codes from the most significant bit down, each over 16 periods of `sq`. `done` rises after the sixth judgement, 1.0 to 1.16 ms after enable in the full run. The first judgement runs while the envelope still sags a little after `run`, which makes code 32 read slow by 0.1 to 0.4%, so a search that ends at 32 counts code 32 once more and takes 31 if that count reads fast; it still ends within about 1.16 ms. With `keep` high at the next enable, the held code is used at once, but only if the last search ended without `fail` and no reset came since. Otherwise a new search is made. If `sq` has no edge for 64 clock cycles, the search ends with `fail` high and code 32.
+When `en` rises, the bias and the reference ladder turn on while `run` is low. The preset switches hold `vi` at `vamp` and `vq` at `vcm` for 32 clock cycles, so the oscillation starts at its target amplitude. A low-resistance boost string in the ladder charges the taps, and the capacitors on them, within the preset, and the amplitude loop's control voltage and its capacitor are held at their balance point. The logic then loads code 32, waits four periods of `sq`, and judges six codes from the most significant bit down, each over 16 periods of `sq`. `done` rises after the sixth judgement, 1.0 to 1.16 ms after enable in the full run. The first judgement runs while the envelope still sags a little after `run`, which makes code 32 read slow by 0.1 to 0.4%, so a search that ends at 32 counts code 32 once more and takes 31 if that count reads fast; it still ends within about 1.16 ms. With `keep` high at the next enable, the held code is used at once, but only if the last search ended without `fail` and no reset came since. Otherwise a new search is made. The logic reads `keep` without a synchroniser, once per enable at the third clock edge after `en` rises, so `keep` must be set before `en` rises and held past that edge. If `sq` has no edge for 64 clock cycles, the search ends with `fail` high and code 32.
 
 ## Building and testing
 
-You need ngspice, Icarus Verilog, Yosys (with its built-in read_slang), Magic with the SKY130 kit under $PDK_ROOT, Python 3 with NumPy, GNU make and `signoff`. The layout picture also needs KLayout's Python module ($PYTHON_EXE). The test command, which CI runs through .ci/run, is:
+You need ngspice, Icarus Verilog, Yosys (with its built-in read_slang), Magic with the SKY130 kit under $PDK_ROOT, OpenROAD with its flow scripts under $FLOW_HOME, Python 3 with NumPy, GNU make and `signoff`. The layout picture also needs KLayout's Python module ($PYTHON_EXE). The test command, which CI runs through .ci/run, is:
 
 ```
 make ci
@@ -119,6 +136,7 @@ It builds the logic and the generated netlists, runs the unit tests of the wavef
 | `make blocks` | The shortest bench of each block at one corner (`CORNER=tt` by default) |
 | `make mode-changes` | Re-enables after a 10 us and a 200 us disable, a supply ramp and a large amplitude disturbance at tt, written to doc/mode_changes.md (about an hour on 4 cores) |
 | `make crossings` | Every block bench, the range deck and the system deck at the eight crossings of the specification's ranges, written to doc/crossings.md (about two hours on 4 cores) |
+| `make flow` | The trim logic through the stock OpenROAD flow and OpenSTA at slow and fast, into build/flow (about 80 s on two threads) |
 | `make layout` | Draws the core into build/layout/vdta_core.gds with Magic |
 | `make layout-png` | Draws doc/vdta_core_layout.png from that layout with KLayout's Python module |
 | `make netlists` | Regenerates the DAC netlist from spice/bias_dac.py |
@@ -130,6 +148,7 @@ It builds the logic and the generated netlists, runs the unit tests of the wavef
 | spice/ | One subcircuit per block, hand-written except bias_dac.spice, which is generated by the script beside it |
 | layout/ | The Magic script that draws `vdta_core` |
 | rtl/ | The trim logic |
+| flow/ | The trim logic's flow configuration, constraints and flow script |
 | benches/ | ngspice decks, and benches/post/ with the waveform measurements |
 | signoff/ | The sign-off configuration, the rows of the specification and the pending list |
 | tests/ | Unit tests, the logic testbench, and their cases |

@@ -179,3 +179,9 @@ Figures from doc/mode_changes.md (`make mode-changes` at tt on the extracted cor
 - Enabled during a 500 us supply ramp, the envelope peaked at 610 mV and came back within 10% of its settled value 1078 us after the ramp ended; the search ended at code 31 with 98.56 kHz, 1198 us after enable, and the amplitude still crept at 82.3 mV at the end. The README states the operating condition for `en`.
 - A charge step into `vq` that drove the envelope from 98.7 to 261 mV recovered in 528 us. The integrator slews at 9.4 nA into 19 pF (about 0.5 mV/us), and the proportional path saturates for errors of a few tens of millivolts, so the recovery is slew-limited. The attack and release paths tried for the overshoot at fast would act on this case too; they were not taken, because they left that overshoot at 37% (above).
 - Re-enables after a 10 us and a 200 us disable at tt: t90 42.3 and 41.8 us, overshoot 1.7 and 1.1%.
+
+## Trim logic flow
+Figures from `signoff sim signoff/imagquad.toml flow --corner tt` at revision 25661a5.
+
+- The routed logic met its rows in the first run, with no DRC or antenna violation, and the flow found no hold violation to repair at either corner. The tightest hold check at fast is the removal check from `reset_sync[1]` to the other registers' resets, 0.122 ns.
+- `keep` enters the `IDLE` branch without a synchroniser. The edge that reads it, the third after `en` rises, sets `use_held` and decides whether `code`, `result`, `trial_bit`, `fail`, `trim_valid` and `recount` are cleared for a new search. A change of `keep` close to that edge can leave these registers disagreeing, for example `use_held` high while `code` is reset to 32, which ends in `done` at code 32 with no search. Static timing cannot show this, because the constraints bound `keep` as an asynchronous input (20 ns to its registers, no hold check). The logic is unchanged, and the README states that `keep` must be set before `en` rises. A two-stage synchroniser on `keep`, read in `IDLE` as `en`'s output is, would remove the condition.
