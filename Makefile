@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/imagquad_trim.sv
 
-.PHONY: all rtl netlists layout layout-png synth test unit logic-test signoff ci blocks mode-changes crossings clean
+.PHONY: all rtl netlists layout layout-png synth test unit logic-test logic-bench signoff ci blocks mode-changes crossings clean
 
 all: rtl netlists synth layout
 
@@ -56,12 +56,23 @@ test: unit logic-test
 unit:
 	$(PYTHON) tests/run_unit.py
 
-logic-test: build/rtl/trim_tb.vvp
-	$(PYTHON) tests/run_logic.py build/rtl/trim_tb.vvp
+# logic testbenches, built in LOGIC_DIR (the sign-off's logic bench points it at its own folder)
+LOGIC_DIR ?= build/rtl
+LOGIC_BENCHES := $(LOGIC_DIR)/trim_tb.vvp $(LOGIC_DIR)/trim_reset_tb.vvp
 
-build/rtl/trim_tb.vvp: $(RTL) tests/trim_tb.sv
+logic-test: $(LOGIC_BENCHES)
+	$(PYTHON) tests/run_logic.py $(LOGIC_BENCHES)
+
+logic-bench: $(LOGIC_BENCHES)
+	$(PYTHON) tests/run_logic.py --figures $(LOGIC_BENCHES)
+
+$(LOGIC_DIR)/trim_tb.vvp: $(RTL) model/imagquad.sv tests/trim_tb.sv
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ $(RTL) tests/trim_tb.sv
+	$(IVERILOG) -g2012 -o $@ $(RTL) model/imagquad.sv tests/trim_tb.sv
+
+$(LOGIC_DIR)/trim_reset_tb.vvp: $(RTL) tests/trim_reset_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $(RTL) tests/trim_reset_tb.sv
 
 # sign-off of every configuration, whole
 signoff: all
