@@ -115,13 +115,41 @@ It builds the logic and the generated netlists, runs the unit tests of the wavef
 
 | Target | What it does |
 |---|---|
-| `make test` | Unit tests of the measurements and the logic testbench in Icarus |
+| `make test` | Unit tests of the measurements and the parser of the logic testbenches, then both logic testbenches in Icarus |
 | `make blocks` | The shortest bench of each block at one corner (`CORNER=tt` by default) |
 | `make mode-changes` | Re-enables after a 10 us and a 200 us disable, a supply ramp and a large amplitude disturbance at tt, written to doc/mode_changes.md (about an hour on 4 cores) |
 | `make crossings` | Every block bench, the range deck and the system deck at the eight crossings of the specification's ranges, written to doc/crossings.md (about two hours on 4 cores) |
 | `make layout` | Draws the core into build/layout/vdta_core.gds with Magic |
 | `make layout-png` | Draws doc/vdta_core_layout.png from that layout with KLayout's Python module |
 | `make netlists` | Regenerates the DAC netlist from spice/bias_dac.py |
+
+## Trim logic verification
+
+The trim logic is verified in Icarus by two testbenches. The first (tests/trim_tb.sv) runs `imagquad_trim` with a 1 MHz clock on the real-number model for seven chips whose model parameters are written in the testbench:
+
+| Chip | Model parameters | What it shows |
+|---|---|---|
+| typical | none changed | the search, `keep` after power-up, after a search and after a reset, and `en` falling at trial 48 |
+| low end | `C_SCALE` 0.736 (best code 2) | the search at the bottom of the window, and `en` falling in the preset |
+| high end | `C_SCALE` 1.233 (best code 61) | the search at the top of the window, and `en` falling between `run` and the first count |
+| needs 31 | `C_SCALE` 0.9929, `PRESET_SCALE` 1.3 | a first count that reads slow, the second count of code 32, and `en` falling in it |
+| needs 32 | `C_SCALE` 1.0012, `PRESET_SCALE` 1.1 | the same chip a code lower keeps 32, and `en` falling at trial 33 |
+| needs 33 | `C_SCALE` 1.0095, `PRESET_SCALE` 1.3 | no second count when the search leaves 32, and `en` falling at trial 36 |
+| stopped | `IREF_SCALE` 0 | the time-out with `fail` high and code 32, and `keep` after a `fail` |
+
+Beside each chip runs a second model of the same parameters, which the testbench alone drives. Once its envelope has settled, the testbench counts 1 MHz clock cycles over 64 periods of its `sq` at each code around 100 kHz and takes the closest code as the best one. Every search must end at the best code or a neighbour, at a settled frequency within 2% of 100 kHz, and the chips that need 31 and 32 must end at the best code itself. After each disable `run` must fall before the next clock edge, and the next enable, with `keep` high, must start a new search from code 32 with `run` rising after the preset. The testbench prints a line for each check, then `checks` and `failures`.
+
+The second testbench (tests/trim_reset_tb.sv) holds `rst_n` low while `en`, `keep` and `sq` are first unknown and then toggle through 0, 1, x and z. It releases the reset with the inputs driven, runs a search, resets again in the middle of it and releases once more. It samples `code`, `done`, `fail` and `run` ten times a clock period and prints `reset_unknown_outputs`, the number of output bits that were ever unknown or floating.
+
+You run both with `make test`, which fails on any failed check that tests/known_misses does not list (a listed one is printed as a listed miss). The sign-off runs them as the command bench `logic`, at one corner because no analog corner bears on them. The planted fault tests/faults/logic_keep.patch reverses the comparison that keeps a trial bit. At revision 3dd8b28 these runs gave:
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| `failures` | at most 0 | 0 of 110 checks | `signoff sim signoff/imagquad.toml logic --corner tt` |
+| `reset_unknown_outputs` | at most 0 | 0 | the same run |
+| `failures` with the logic fault | caught | 37 of 110 checks | `signoff run signoff/imagquad.toml --only faults` |
+
+One run of the bench takes about 35 s of one core.
 
 ## Files
 
@@ -132,6 +160,6 @@ It builds the logic and the generated netlists, runs the unit tests of the wavef
 | rtl/ | The trim logic |
 | benches/ | ngspice decks, and benches/post/ with the waveform measurements |
 | signoff/ | The sign-off configuration, the rows of the specification and the pending list |
-| tests/ | Unit tests, the logic testbench, and their cases |
+| tests/ | Unit tests, the logic testbenches, the planted faults, and their cases |
 | doc/ | Design review, design notes, crossing and mode-change results, and the layout picture |
 | scripts/ | The crossing and mode-change runs and the layout picture |
