@@ -18,8 +18,7 @@ set_load 0.005 [all_outputs]
 set asynchronous [get_ports {en keep rst_n sq}]
 # They change anywhere in the cycle. A delay of zero still times en's gate into run within one cycle.
 set_input_delay 0 -clock clk $asynchronous
-# rst_n and sq reach only their synchronisers, and en also gates run. keep is read without
-# one, once per enable at the third clock edge after en rises, and must be steady by then.
+# Each reaches only its synchroniser, and en also gates run.
 # Hold is not checked on any of them, and the bound keeps each path to its registers short
 # next to the 1 us cycle.
 set_false_path -hold -from $asynchronous

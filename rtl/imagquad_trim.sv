@@ -28,9 +28,11 @@ module imagquad_trim #(
     state_t     state;
     logic [1:0] reset_sync;
     logic [1:0] en_sync;
+    logic [1:0] keep_sync;
     logic [2:0] sq_sync;
     logic       reset;
     logic       en_s;
+    logic       keep_s;
     logic       sq_rise;
 
     logic [5:0] preset_timer;
@@ -57,14 +59,17 @@ module imagquad_trim #(
     // synchronisers
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
-            en_sync <= 2'b00;
-            sq_sync <= 3'b000;
+            en_sync   <= 2'b00;
+            keep_sync <= 2'b00;
+            sq_sync   <= 3'b000;
         end else begin
-            en_sync <= {en_sync[0], en};
-            sq_sync <= {sq_sync[1:0], sq};
+            en_sync   <= {en_sync[0], en};
+            keep_sync <= {keep_sync[0], keep};
+            sq_sync   <= {sq_sync[1:0], sq};
         end
     end
     assign en_s    = en_sync[1];
+    assign keep_s  = keep_sync[1];
     assign sq_rise = sq_sync[1] && !sq_sync[2];
 
     // judgement of the running trial
@@ -96,8 +101,8 @@ module imagquad_trim #(
                 IDLE: begin
                     state        <= PRESET;
                     preset_timer <= '0;
-                    use_held     <= keep && trim_valid;
-                    if (!(keep && trim_valid)) begin
+                    use_held     <= keep_s && trim_valid;
+                    if (!(keep_s && trim_valid)) begin
                         // start a search
                         code       <= RESET_CODE;
                         result     <= '0;
