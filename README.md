@@ -82,18 +82,18 @@ The rows of the specification that are not met yet, and the parts that are not b
 
 You can build the trim logic `imagquad_trim` into a routed block with `make flow`. It runs the kit's stock OpenROAD flow (ORFS, in $FLOW_HOME) on sky130_fd_sc_hd from synthesis to detailed routing and RC extraction, with the configuration and constraints in flow/, and stops there without streaming a GDS. The flow repairs timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, with a 1 MHz clock and a derate of 5% early and late. OpenSTA then times the routed netlist with its extracted parasitics at each corner alone. The script counts the detailed router's DRC entries and the antenna checker's violating nets, checks them against the flow's own metrics, and reads the derate back from the constraints that each timing session holds. It uses two threads and writes only into build/flow (the bench's own folder when `signoff` runs it). A run takes about 80 s of wall time and 100 s of CPU time. The bench `flow` in signoff/imagquad.toml runs the same script once, and its rows are judged at tt.
 
-`signoff sim signoff/imagquad.toml flow --corner tt` at revision 25661a5 gave these figures:
+`signoff sim signoff/imagquad.toml flow --corner tt` at revision d1b1587 gave these figures:
 
 | Figure | Limit | Value |
 |---|---|---|
 | Routing DRC and antenna violations | 0 | 0 |
 | Derate, early and late (%) | at least 5 | 5 |
-| Setup slack at slow (ns) | at least 0 | 16.90 |
-| Hold slack at slow (ns) | at least 0 | 0.337 |
-| Setup slack at fast (ns) | at least 0 | 19.03 |
-| Hold slack at fast (ns) | at least 0 | 0.122 |
+| Setup slack at slow (ns) | at least 0 | 19.33 |
+| Hold slack at slow (ns) | at least 0 | 0.266 |
+| Setup slack at fast (ns) | at least 0 | 19.79 |
+| Hold slack at fast (ns) | at least 0 | 0.093 |
 
-The setup slack is that of the 20 ns bound on the paths from the asynchronous inputs to their registers, since every path within the 1 us cycle has more than 490 ns to spare. The hold slack is that of the removal check from the reset synchroniser to the other registers. The routed block holds 325 logic and clock cells, 62 of them registers, and 99 tap cells, 3,598 um2 in all in a core of 7,370 um2.
+The setup slack is that of the 20 ns bound on the paths from the asynchronous inputs to their registers, since every path within the 1 us cycle has more than 490 ns to spare. The hold slack is that of the removal check from the reset synchroniser to the other registers. The routed block holds 331 logic and clock cells, 64 of them registers, and 99 tap cells, 3,643 um2 in all at 49% utilisation.
 
 ## Sign-off
 

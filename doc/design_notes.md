@@ -181,7 +181,7 @@ Figures from doc/mode_changes.md (`make mode-changes` at tt on the extracted cor
 - Re-enables after a 10 us and a 200 us disable at tt: t90 42.3 and 41.8 us, overshoot 1.7 and 1.1%.
 
 ## Trim logic flow
-Figures from `signoff sim signoff/imagquad.toml flow --corner tt` at revision 25661a5.
+Figures from `signoff sim signoff/imagquad.toml flow --corner tt` at revision 25661a5, before `keep` had its synchroniser; at revision d1b1587 the same bench read 0 violations and hold slacks of 0.266 and 0.093 ns at slow and fast.
 
-- The routed logic met its rows in the first run, with no DRC or antenna violation, and the flow found no hold violation to repair at either corner. The tightest hold check at fast is the removal check from `reset_sync[1]` to the other registers' resets, 0.122 ns.
+- The routed logic met its rows in the first run, with no DRC or antenna violation, and the flow found no hold violation to repair at either corner. The tightest hold check at fast was the removal check from `reset_sync[1]` to the other registers' resets, 0.122 ns.
 - `keep` entered the `IDLE` branch without a synchroniser. The edge that reads it, the third after `en` rises, sets `use_held` and decides whether `code`, `result`, `trial_bit`, `fail`, `trim_valid` and `recount` are cleared for a new search, so a change of `keep` close to that edge could leave these registers disagreeing (for example `use_held` high while `code` is reset to 32, which ends in `done` at code 32 with no search). Static timing cannot show this, because the constraints bound `keep` as an asynchronous input. Fix: `keep` now passes a two-stage synchroniser like `en`'s, and `IDLE` reads its output. The system bench raises `keep` 100 us before its re-enable, so its runs are unchanged.
