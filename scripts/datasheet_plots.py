@@ -79,6 +79,12 @@ def model_curve(path):
     return codes, freq
 
 
+def save(plt, figure, output):
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+    plt.close(figure)
+
+
 def codes_of(wave, half):
     return sum((wave[f"code{bit}"] > half).astype(int) << bit for bit in range(6))
 
@@ -98,18 +104,18 @@ def plot_frequency(plt, run, output):
     axes.set_ylabel("frequency (kHz)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(output, dpi=110)
-    plt.close(figure)
+    save(plt, figure, output)
 
 
 def plot_waveforms(plt, wave, half, output):
     time = wave["time"]
     t_done = waves.first_rise(time, wave["done"], half)
+    if t_done is None:
+        raise PlotError("system.dat: done never rises")
     falls = waves.crossings(time, wave["en"], half, rising=False)
     falls = falls[falls > t_done]
-    if t_done is None or falls.size == 0:
-        raise PlotError("system.dat: no done, or en never falls after it")
+    if falls.size == 0:
+        raise PlotError("system.dat: en never falls after done")
     steady = waves.window(wave, t_done + 50e-6, float(falls[0]) - 5e-6)
     freq, first, last = waves.frequency(steady["time"], steady["vi"])
     whole = waves.window(steady, first, last)
@@ -132,9 +138,7 @@ def plot_waveforms(plt, wave, half, output):
     lower.set_xlabel("harmonic of vi")
     lower.set_ylabel("dBc")
     lower.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=110)
-    plt.close(figure)
+    save(plt, figure, output)
 
 
 def plot_startup(plt, wave, half, output):
@@ -160,9 +164,7 @@ def plot_startup(plt, wave, half, output):
     second.step((part["time"] - t_enable) * 1e6, codes_of(part, half), where="post", color="tab:orange")
     second.set_ylabel("code", color="tab:orange")
     second.set_ylim(0, 64)
-    figure.tight_layout()
-    figure.savefig(output, dpi=110)
-    plt.close(figure)
+    save(plt, figure, output)
 
 
 def plot_amplitude_thd(plt, run, crossings_text, output):
@@ -194,9 +196,7 @@ def plot_amplitude_thd(plt, run, crossings_text, output):
     lower.set_xticks(places)
     lower.set_xticklabels(names, rotation=40, ha="right", fontsize=7)
     lower.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=110)
-    plt.close(figure)
+    save(plt, figure, output)
 
 
 def main():
