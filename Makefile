@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/imagquad_trim.sv
 
-.PHONY: all rtl netlists layout layout-png synth flow test unit logic-test logic-bench signoff ci blocks mode-changes crossings plots clean
+.PHONY: all rtl netlists layout layout-png synth flow test unit logic-test logic-bench signoff ci blocks mode-changes crossings plots system clean
 
 all: rtl netlists synth layout
 
@@ -83,6 +83,10 @@ signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 ci: all test signoff
+
+# the whole oscillator with its trim logic at one corner: code, frequency, phase, amplitude and THD
+system: all
+	$(SIGNOFF) sim signoff/imagquad.toml system --corner $(CORNER)
 
 # block benches at one corner, for design and the datasheet
 CORNER ?= tt

@@ -2,6 +2,15 @@
 
 imagquad is a trimmed 100 kHz quadrature sine source for the bioimpedance front end of a wearable body-composition chip, on SKY130. One voltage differencing transconductance amplifier (VDTA), built from two Arbel-Goldminz transconductors, drives two grounded 20 pF MIM capacitors, so f0 = gm/(2 pi C) and the quadrature output `vq` lags the in-phase output `vi` by 90 degrees. A small excess conductance starts the oscillation, and an amplitude loop (two sampling detectors on the positive and negative peaks, an integrating OTA and a controlled loss pair) holds `vi` at 100 mV peak. A 6-bit bias DAC sets both transconductors, and a start-up search in SystemVerilog picks its code by counting 1 MHz clock cycles over 16 periods of the squared output.
 
+## Quick start
+
+On a machine with the tools listed under "Building and testing", these two commands run the whole oscillator with its trim logic at tt (about 25 minutes of one core), printing among its figures the trim code, frequency, phase, amplitude and THD, and then build everything and pass the tests and the sign-off (about an hour on 8 cores):
+
+```
+make system
+make ci
+```
+
 ## Block diagram
 
 ```
