@@ -55,6 +55,14 @@ atrim [d_clk d_rst_n d_en d_keep d_sq] [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_f
 abridge_out [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_fail d_run] [l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_done l_fail l_run] to_cells
 .model to_cells dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
+* Every clock, reset and enable event of the logic gets its own analog time point from this
+* bridge's breakpoints. Without it a clock edge can fall inside a step, d_cosim cuts that step back
+* when the logic answers, and ngspice may reject the shorter step and retry before the edge that
+* Icarus has already taken, which d_cosim cannot undo. The 0.5 ns ramps keep the next time point
+* inside the logic's 1 ns output delay. The outputs drive nothing.
+abridge_step [d_clk d_rst_n d_en] [step_clk step_rst step_en] to_step
+.model to_step dac_bridge out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n
+
 * output buffers of the logic
 xbc0 l_c0 0 0 vddd vddd code0 sky130_fd_sc_hd__buf_2
 xbc1 l_c1 0 0 vddd vddd code1 sky130_fd_sc_hd__buf_2

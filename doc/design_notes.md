@@ -166,7 +166,24 @@ Figures here are from the full run of `signoff run signoff/imagquad.toml` at rev
 - Crossings (doc/crossings.md, same revision) show the same preset error: `env_overshoot_pct` 56.4% at fast_hot_low, 58.8% at fast_cold_high and 101.5% at ss_low_rc_hot, and 11 to 18% at the other four crossings that gave figures. slow_hot_low needs more than code 63 (code 63 gives 100.1 kHz there), so the trim window is too narrow at that crossing.
 
 ## Co-simulation time reversal
-- In slow mismatch sample 2 of the full run and in the system bench at ss_low_rc_cold of the crossings, ngspice's d_cosim printed "XSPICE time is behind vtime" and then "Error: time reversal" from the Icarus shim (at 0.46 ms and 1.02 ms). ngspice backed up a time step after the trim logic had already advanced to a later time; d_cosim has no rollback. signoff takes no value from such a run, so every mismatch row reads as an error in that run. The run itself went on to its end; its waveforms were not used. The bench's clock source and step limit were not changed for this, and the other twelve system decks of that run did not show it.
+- In slow mismatch sample 2 of the full run and in the system bench at ss_low_rc_cold of the crossings, ngspice's d_cosim printed "XSPICE time is behind vtime" and then "Error: time reversal" from the Icarus shim (at 0.46 ms and 1.02 ms). signoff takes no value from such a run, so every mismatch row reads as an error in that run. The run itself went on to its end, with the logic ahead of the analog side for a while.
+- d_cosim runs the logic only after ngspice has accepted a time step, and the logic cannot be wound back. The adc_bridge posts each clock edge 1 ns after the time point at which `clk_b` crossed vdd/2, so the edge normally falls inside the next step, which can be up to 100 ns long. When the logic answers the edge with a new output (a code bit, `run` or `done`) and the step ends more than d_cosim's 1 ns output delay after the edge, d_cosim rejects the step and sets a breakpoint a third of that delay after the edge. ngspice then redoes the step from its start to that breakpoint. Nothing makes it accept the shorter step. If the retry fails the truncation-error test or the Newton iteration, ngspice cuts it again, and the step that it finally accepts can end before the edge that Icarus has already taken. In sample 2 it ended 0.63 ns before the edge.
+- The bench therefore gives every clock, reset and enable event of the logic its own time point. A second dac_bridge (`abridge_step`) takes `d_clk`, `d_rst_n` and `d_en`, the inputs that can change an output without waiting for a later clock. A dac_bridge sets a breakpoint at each input event, so the step ends on the edge before Icarus sees it, and any later retry starts after the edge. The bridge's 0.5 ns ramps add a breakpoint inside the logic's 1 ns output delay, so the logic's answer is normally posted without a cut step. The bridge's outputs drive nothing, and the logic's outputs still follow an edge by 1 ns.
+- A copy of the sample 2 deck cut to 0.5 ms stopped with the same message at 460.237 us. With the bridge the same copy ran to its end without it, in about the same CPU time (297 s against 309 s) with 13,243 time points against 7,980. The full 1.75 ms copy of sample 2 with the bridge ran to its end in 25 CPU minutes with 47,187 time points (28,794 in the failing run). It gave trim code 56, 100.503 kHz, 89.30 degrees, 91.37 mV, 0.162% THD, a t90 of 41.89 us and an envelope overshoot of 21.3%, which is over the amp_loop_mismatch row's 20%. The mismatch rows still need a full run with the bridge.
+- At tt the whole bench with the bridge (`signoff sim` with `--samples 0`) took about 22 CPU minutes with 45,694 time points against 27,274 in the full run. The trim code is the same and the done time moved by one sample of the waveform file. Frequency, phase, amplitude and t90 moved by 0.11% or less and THD by 1.9%, while the overshoot fell from 2.32 to 0.59%.
+
+| Figure | Full run | With the bridge |
+|---|---|---|
+| trim_code | 32 | 32 |
+| trim_done_us | 1158.2 | 1158.25 |
+| freq_khz | 99.9733 | 99.9721 |
+| phase_deg | 89.8999 | 89.918 |
+| amp_mv | 99.8023 | 99.697 |
+| thd_pct | 0.280209 | 0.274978 |
+| t90_us | 41.8925 | 41.9179 |
+| env_overshoot_pct | 2.32195 | 0.591662 |
+
+- The overshoot fell because the full run's envelope at tt steps up by 1 to 1.5 mV at times when the code does not change (112, 325 and 387 us, and again at 1725 us after the trim). Two copies of the full run's tt deck without the bridge, cut to 0.45 ms, do not show these steps: one with a 20 ns step limit and one at reltol 1e-3. Both agree with the bridged run within 0.2 mV over that span, so the 2.32% came from the step control at reltol 3e-3 and 100 ns steps. The bridge's time points at every clock edge shorten the steps as a side effect.
 
 ## Simulation cost and parallel runs
 - One full run at revision 6af6db5 took 6563 s in its spec group, while a `make crossings` with four workers ran beside it for the first 62 minutes. Both were started from their own shell sessions, and the kernel shares the CPU between sessions before it looks at nice values, so the crossings took half of the machine in spite of nice 19. Setting the crossings session's autogroup nice to 19 gave the full run its eight cores back. The earlier reading that the machine behaves like about four cores may have come from the same effect; it was not checked again.
