@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/imagquad_trim.sv
 
-.PHONY: all rtl netlists layout layout-png synth test unit logic-test signoff ci blocks mode-changes crossings clean
+.PHONY: all rtl netlists layout layout-png synth test unit logic-test signoff ci blocks model mode-changes crossings clean
 
 all: rtl netlists synth layout
 
@@ -74,6 +74,10 @@ CORNER ?= tt
 BLOCK_BENCHES := vdta_dc vdta_ac bias_dac_dc ref_ladder comparator peak_detector agc_ota_ac loss_excess_dc
 blocks: all
 	@for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim signoff/imagquad.toml $$bench --corner $(CORNER) || exit 1; done
+
+# model parameters and checks at one corner, written to build/signoff/imagquad.sim.model/spec/model/$(CORNER)
+model: netlists layout
+	$(SIGNOFF) sim signoff/imagquad.toml model --corner $(CORNER)
 
 # mode changes outside CI: disables, a supply ramp and a large disturbance, recorded in doc/
 # MODE_REFERENCE may name a system bench waveform (system.dat) at tt to take the disable instants from

@@ -33,8 +33,8 @@ First review
    * - R4
      - The expansive pair's large-signal gm is 3 to 9% above its small-signal gm, so a model built from DC gm misses the 3% row.
      - high
-     - The model will use the describing-function gm at the regulated amplitude. The ``vdta`` DC bench prints ``gm_large_us`` beside the small-signal figures.
-     - Not covered yet: the model is not built (pending).
+     - The model takes each transconductor's cubic from its DC curve, with the describing-function gm at the regulated amplitude, and scales it by the transconductance that an AC run of the running IP gives at the code's frequency (doc/model.md).
+     - Row model_agreement (model bench, ``error_pct``) at every corner; unit tests of the describing function on a known cubic in tests/test_model.py.
    * - R5
      - At an inversion coefficient of 3 to 5 the DAC reaches only 1.60 in frequency, short of the 1.73 the crossings need.
      - high
@@ -159,8 +159,8 @@ Review of the plan for the remaining work
    * - P4
      - A step figure that takes only the largest rise misses a DAC-weight fault, and gm interpolated between three currents hides it.
      - low
-     - ``step_max_pct`` will be the largest absolute step with its code, and gm will be fitted at all 64 DAC currents.
-     - Not covered yet: the model bench is not built (pending).
+     - ``step_max_pct`` is the largest absolute step with its code (``step_max_code``), and both transconductors are swept at all 64 DAC currents.
+     - Row dac_step (model bench) at every corner; the planted DAC-weight fault (tests/faults/dac_weight.patch), which that row catches; unit tests of the step picker with steps of both signs in tests/test_model.py.
 
 Review of the peak-to-peak detector
 -----------------------------------

@@ -34,12 +34,13 @@ module imagquad_analog #(
     real loop_ki;
     real hysteresis;
 
-    // DAC current and transconductor cubic at each code
+    // DAC current, transconductor cubic and growth at each code
     real dac_current [CODES];
     real g1_forward  [CODES];
     real g3_forward  [CODES];
     real g1_feedback [CODES];
     real g3_feedback [CODES];
+    real growth      [CODES];
 
     // state
     real amplitude;
@@ -56,6 +57,7 @@ module imagquad_analog #(
     real g3f_now;
     real g1s_now;
     real g3s_now;
+    real gx_now;
 
     // typical chip: K = 52, units of iref/62, n = 0.70, 3% describing-function rise at 100 mV
     task automatic load_typical();
@@ -79,10 +81,12 @@ module imagquad_analog #(
             g3_forward[k]  = 4.0 * g1_forward[k];
             g1_feedback[k] = g1_forward[k];
             g3_feedback[k] = g3_forward[k];
+            growth[k]      = gx;
         end
     endtask
 
-    // read "name value" lines and "dac code current g1f g3f g1s g3s" lines
+    // read "name value" lines and "dac code current g1f g3f g1s g3s [gx]" lines; a code without
+    // its own gx takes gx_s
     task automatic load_file(input string path);
         int     file;
         int     fields;
@@ -93,12 +97,14 @@ module imagquad_analog #(
         string  name;
         string  extra;
         real    value;
-        real    numbers [5];
+        real    numbers [6];
+        bit     own_growth [CODES];
 
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "imagquad model: cannot open parameter file %s", path);
         seen_codes = 0;
         seen_names = 0;
+        for (int k = 0; k < CODES; k++) own_growth[k] = 1'b0;
         while (!$feof(file)) begin
             line = "";
             if ($fgets(line, file) == 0) break;
@@ -106,39 +112,43 @@ module imagquad_analog #(
             if (fields < 1 || name.substr(0, 0) == "#") continue;
 
             if (name == "dac") begin
-                fields = $sscanf(line, "%s %d %g %g %g %g %g %s", name, index,
-                                 numbers[0], numbers[1], numbers[2], numbers[3], numbers[4], extra);
-                if (fields != 7 || index < 0 || index >= CODES)
+                fields = $sscanf(line, "%s %d %g %g %g %g %g %g %s", name, index, numbers[0], numbers[1],
+                                 numbers[2], numbers[3], numbers[4], numbers[5], extra);
+                if (fields < 7 || fields > 8 || index < 0 || index >= CODES)
                     $fatal(1, "imagquad model: bad dac line in %s: %s", path, line);
                 dac_current[index] = numbers[0];
                 g1_forward[index]  = numbers[1];
                 g3_forward[index]  = numbers[2];
                 g1_feedback[index] = numbers[3];
                 g3_feedback[index] = numbers[4];
+                growth[index]      = numbers[5];
+                own_growth[index]  = (fields == 8);
                 seen_codes++;
                 continue;
             end
 
             fields = $sscanf(line, "%s %g %s", name, value, extra);
             if (fields != 2) $fatal(1, "imagquad model: bad line in %s: %s", path, line);
-            case (name)
-                "vcm_v":         vcm        = value;
-                "amp_v":         amp_target = value;
-                "c1_f":          c1         = value;
-                "c2_f":          c2         = value;
-                "gx_s":          gx         = value;
-                "gl_preset_s":   gl_preset  = value;
-                "gl_max_s":      gl_max     = value;
-                "loop_kp_s_v":   loop_kp    = value;
-                "loop_ki_s_vs":  loop_ki    = value;
-                "hysteresis_v":  hysteresis = value;
-                default: $fatal(1, "imagquad model: unknown name %s in %s", name, path);
-            endcase
+
+            // Icarus fails at run time on a case statement over a string, so the names are tested in turn.
+            if      (name == "vcm_v")        vcm        = value;
+            else if (name == "amp_v")        amp_target = value;
+            else if (name == "c1_f")         c1         = value;
+            else if (name == "c2_f")         c2         = value;
+            else if (name == "gx_s")         gx         = value;
+            else if (name == "gl_preset_s")  gl_preset  = value;
+            else if (name == "gl_max_s")     gl_max     = value;
+            else if (name == "loop_kp_s_v")  loop_kp    = value;
+            else if (name == "loop_ki_s_vs") loop_ki    = value;
+            else if (name == "hysteresis_v") hysteresis = value;
+            else $fatal(1, "imagquad model: unknown name %s in %s", name, path);
             seen_names++;
         end
         $fclose(file);
         if (seen_codes != CODES || seen_names != 10)
             $fatal(1, "imagquad model: %s holds %0d of 64 codes and %0d of 10 names", path, seen_codes, seen_names);
+        for (int k = 0; k < CODES; k++)
+            if (!own_growth[k]) growth[k] = gx;
     endtask
 
     // interpolate a table point at a bias current, power law between neighbours
@@ -184,7 +194,8 @@ module imagquad_analog #(
             0: return g1_forward[k];
             1: return g3_forward[k];
             2: return g1_feedback[k];
-            default: return g3_feedback[k];
+            3: return g3_feedback[k];
+            default: return growth[k];
         endcase
     endfunction
 
@@ -245,6 +256,7 @@ module imagquad_analog #(
                 g3f_now = at_current(bias, 1);
                 g1s_now = at_current(bias, 2);
                 g3s_now = at_current(bias, 3);
+                gx_now  = at_current(bias, 4);
             end
             gm_forward  = describing_gm(g1f_now, g3f_now, amplitude);
             gm_feedback = describing_gm(g1s_now, g3s_now, amplitude_q);
@@ -255,7 +267,7 @@ module imagquad_analog #(
             error     = amplitude - amp_target;
             loss      = loss_integral + loop_kp * error;
             loss      = (loss < 0.0) ? 0.0 : (loss > gl_max) ? gl_max : loss;
-            amplitude = amplitude + amplitude * (gx - loss) / (2.0 * c1) * dt;
+            amplitude = amplitude + amplitude * (gx_now - loss) / (2.0 * c1) * dt;
             loss_integral = loss_integral + loop_ki * error * dt;
             loss_integral = (loss_integral < 0.0) ? 0.0 : (loss_integral > gl_max) ? gl_max : loss_integral;
 

@@ -179,3 +179,15 @@ Figures from doc/mode_changes.md (`make mode-changes` at tt on the extracted cor
 - Enabled during a 500 us supply ramp, the envelope peaked at 610 mV and came back within 10% of its settled value 1078 us after the ramp ended; the search ended at code 31 with 98.56 kHz, 1198 us after enable, and the amplitude still crept at 82.3 mV at the end. The README states the operating condition for `en`.
 - A charge step into `vq` that drove the envelope from 98.7 to 261 mV recovered in 528 us. The integrator slews at 9.4 nA into 19 pF (about 0.5 mV/us), and the proportional path saturates for errors of a few tens of millivolts, so the recovery is slew-limited. The attack and release paths tried for the overshoot at fast would act on this case too; they were not taken, because they left that overshoot at 37% (above).
 - Re-enables after a 10 us and a 200 us disable at tt: t90 42.3 and 41.8 us, overshoot 1.7 and 1.1%.
+
+## Real-number model
+Figures here are from the model bench (`signoff sim signoff/imagquad.toml model --corner X`, the extracted core and every other block on its schematic), or from copies of its decks run alone in the bench's folder.
+
+- Taken with the loss pair's tail off, the capacitances put the model 0.5% below the transistors at code 32, tt (99.34 kHz from the parameters against 99.87 kHz in a transistor run from the preset). The loss pair's output lags, so its conductance carries a negative capacitance: c11 fell from 24.99 to 24.75 pF with the preset tail on. The bench now runs its AC sweep with the tail off and at `vctrl0` and takes the capacitances where the loss equals the growth, and code 32 agreed within 0.1%.
+- Built from the DC slopes alone, the transconductors would put the model about 0.8% high at tt. In the running IP, gmF's transadmittance at 100 kHz is 1.4% under its DC slope at code 32: about 0.5% in the core alone, 0.6% from `vcm`, which moves with `vi` and `vq` (1 uF on `vcm` in a copy of the AC deck took that part away), and the rest elsewhere in the assembly. The bench scales each cubic by its AC share at the code's frequency.
+- With one growth conductance for every code, the model's envelope at fast rose to 142 mV at code 0 against the transistors' 126 mV, and its window frequency read 1.14% high. The growth with the loss pair's tail off is 1.88, 2.10 and 2.20 uS at codes 0, 32 and 63 at fast, because the core's negative conductance grows with gm. Each `dac` line now carries its own growth (GX_S), and code 0 read 0.05% high. A line without it still loads, with `gx_s`.
+- At slow the transistors' envelope dips to about 52 mV in the first period after `run` at code 0 and is back near 80 mV three periods later, while the model's falls steadily to about 70 mV, so the model's window frequency reads about 1% low there (1.08% in the final run). A proportional path with 1.9 times the gain below the target and 0.7 times above it, the chords of the measured `vb` over 20 mV, took slow's code 0 to -0.73% but fast's code 32 from +0.24% to +0.40%, and was not taken.
+- Icarus 13 stopped the model at its first parameter line ("%cmp/u operand width mismatch"), because it does not run a `case` over a string. The reader now tests the names in turn. Icarus also cannot pass one module's string parameter on to `PARAMS`, so the model testbench takes the file names as macros.
+- Every point of a DC sweep with `bias_gen`, or with `ref_ladder` (whose boost string floats while `run` is high), or with the ladder's taps through 220 kOhm, fell back to gmin stepping: the loss deck took 142 s at tt. The loss deck now feeds its pairs from sources at `bias_gen`'s own output currents and the taps from sources at the ladder's voltages through 1 kOhm, and takes 7 s. The DAC's sweep keeps `bias_gen` and takes 12 to 19 s.
+- At slow and fast the loss pair alone still sent every point of its control sweep (5 mV steps) to gmin stepping under signoff's ngspice settings (`ngbehavior=hsa`), 45 to 57 s, and not without them (2 s). The sweep now takes 0.1 V steps over the whole range and 5 mV steps only within 20 mV of `vctrl0`, 9 s at slow.
+- Outside signoff, ngspice stops at the slow corner on the kit's model check ("u0 at current temperature ... is not positive") for the DAC's cascodes (pfet_01v8, 1 um fingers, L = 1 um) at 0 C. signoff's start-up file sets `ng_nomodcheck`, so a deck run by hand at slow needs `SPICE_USERINIT_DIR` pointed at the spice folder of a signoff run.
