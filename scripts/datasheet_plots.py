@@ -71,7 +71,7 @@ def model_curve(path):
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
         codes = np.array([int(row["code"]) for row in rows])
-        freq = np.array([float(row["freq_khz"]) for row in rows])
+        freq = np.array([float(row["frequency_khz"]) for row in rows])
     except (OSError, KeyError, ValueError) as error:
         raise PlotError(f"{path}: {error}") from None
     if codes.size != 64 or np.any(codes != np.arange(64)):
@@ -93,7 +93,7 @@ def plot_frequency(plt, run, output):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     values = values_csv(run / "spec" / "values.csv")
     for corner in CORNERS:
-        codes, freq = model_curve(run / "spec" / "model" / corner / "f_code.csv")
+        codes, freq = model_curve(run / "spec" / "model" / corner / "frequency.csv")
         axes.plot(codes, freq, color=COLOURS[corner], label=f"{corner}, model")
         points = [values.get((row, corner)) for row in ("dac_reach_low", "untrimmed_freq", "dac_reach_high")]
         if None in points:

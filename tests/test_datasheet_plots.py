@@ -56,19 +56,19 @@ class ModelCurve(unittest.TestCase):
 
     def test_reads_64_codes(self):
         print("datasheet: model curve")
-        path = self.write("code,freq_khz\n" + "".join(f"{code},{70 + code * 0.8}\n" for code in range(64)))
+        path = self.write("code,dac_current_ua,frequency_khz\n" + "".join(f"{code},1.0,{70 + code * 0.8}\n" for code in range(64)))
         codes, freq = datasheet_plots.model_curve(path)
         self.assertEqual(codes[-1], 63)
         self.assertAlmostEqual(freq[32], 95.6)
 
     def test_missing_code_fails(self):
-        path = self.write("code,freq_khz\n" + "".join(f"{code},{70 + code}\n" for code in range(63)))
+        path = self.write("code,dac_current_ua,frequency_khz\n" + "".join(f"{code},1.0,{70 + code}\n" for code in range(63)))
         with self.assertRaises(datasheet_plots.PlotError):
             datasheet_plots.model_curve(path)
 
     def test_missing_file_fails(self):
         with self.assertRaises(datasheet_plots.PlotError):
-            datasheet_plots.model_curve("/nonexistent/f_code.csv")
+            datasheet_plots.model_curve("/nonexistent/frequency.csv")
 
 
 if __name__ == "__main__":

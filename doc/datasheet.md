@@ -1,0 +1,128 @@
+# imagquad datasheet
+
+imagquad is a trimmed 100 kHz quadrature sine source for the bioimpedance front end of a wearable body-composition chip, on SKY130. Its in-phase output `vi` drives the electrode excitation path, and its quadrature output `vq` is the I/Q demodulator's reference. The two outputs are held 90 degrees apart by the structure of the oscillator itself, a single voltage differencing transconductance amplifier (VDTA) that drives two grounded 20 pF MIM capacitors. No clock runs while it oscillates. A start-up search sets the frequency to 100 kHz within about 1.2 ms of enable, with a 1 MHz clock that you supply.
+
+## How it works
+
+The VDTA is made of two Arbel-Goldminz transconductors. gmF integrates `vi - vcm` onto C2 and gives `vq`, and gmS integrates `vq - vcm` back onto C1, so f0 = sqrt(gmF gmS) / (2 pi sqrt(C1 C2)) and `vq` lags `vi` by 90 degrees. A small excess conductance at `vi` starts the oscillation. The amplitude loop samples `vi` at its positive and negative peaks (the instants at which `vq` crosses `vcm`), compares the peak-to-peak value with a fraction of the supply, and steers a differential-pair loss at `vi` through an integrating OTA, so `vi` settles at 100 mV peak at 1.8 V. A 6-bit current DAC with a base of 52 units sets both transconductor biases, so each code moves the frequency by 0.9 to 1.3%.
+
+```
+  iref 1 uA ─► bias_gen ─► bias_dac ◄── code[5:0] ◄──────────────┐
+                              │ ibf, ibs                          │
+                              ▼                                   │
+              ┌───────── vdta_core ──────────┐                    │
+              │ gmF: vi - vcm  ─► vq (C2)    │── vq ─► I/Q ref    │
+              │ gmS: vq - vcm  ─► vi (C1)    │── vi ─► excitation │
+              └──────────────────────────────┘                    │
+   at vi:  excess_gm (start)                                      │
+           loss_pair ◄─ vctrl ◄─ agc_ota ◄─┬─ peak_detector (vpk) ◄─ vi, vq
+                                           └─ peak_detector (vpn) ◄─ vi, vq
+           preset (vi to vamp, vq to vcm while run is low)        │
+           comparator ─► sq ──────────────────────► imagquad_trim ┘
+  ref_ladder ─► vcm, vamp, vaml      clk 1 MHz, rst_n, en, keep ─►┘ ─► run, done, fail
+```
+
+The IP is the analog top `imagquad_analog` and the trim logic `imagquad_trim`. For chip simulation, model/imagquad.sv is a real-number model of `imagquad_analog` with the same ports (doc/model.md).
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | One rail, 1.62 to 1.98 V |
+| iref | input | 1 uA reference current sunk into the IP from the chip's bias |
+| en | input | Enable. Low turns every bias and the ladder off, and `run` falls at once |
+| rst_n | input | Asynchronous reset of the logic, active low |
+| clk | input | 1 MHz reference clock, which must run from enable until `done` |
+| keep | input | Start at the held code without a search, after a search that ended without `fail` |
+| vi | output | In-phase sine, 100 mV peak around vdd/2, capacitive load of at most 2 pF |
+| vq | output | Quadrature sine, capacitive load of at most 1 pF |
+| sq | output | In-phase square wave |
+| code[5:0] | output | Trim code, 32 after reset |
+| done | output | The search has ended, or the held code is in use |
+| fail | output | The search saw no edge of `sq` for 64 clock cycles and holds code 32 |
+| run | output | High while the oscillator runs, low during the preset and while `en` is low |
+
+## Operating conditions
+
+| Condition | Minimum | Typical | Maximum |
+|---|---|---|---|
+| Supply `vdd` (V) | 1.62 | 1.8 | 1.98 |
+| Junction temperature (C) | 0 | 27 | 70 |
+| Reference current `iref` (uA) | | 1 | |
+| Clock frequency (MHz) | | 1 | |
+| Load at `vi` (pF, capacitive only) | | 2 | 2 |
+| Load at `vq` (pF, capacitive only) | | 1 | 1 |
+
+You must raise `en` only once `vdd` lies within its range. If `en` rises while the supply still ramps, the envelope grows far past its target as the supply rises, and the search judges its first codes in that swing (doc/mode_changes.md). You must not load `vi` or `vq` with a resistance, because the excess conductance that starts the oscillator is only about 1 uS.
+
+## Using it
+
+Hold `rst_n` low until the clock runs, then raise `en`. While `run` is low for 32 clock cycles, the preset holds `vi` at its target peak and `vq` at `vcm`, so the oscillation starts at its settled amplitude when `run` rises. The logic loads code 32, waits four periods of `sq`, and then judges six codes from the most significant bit down, each by counting clock cycles over 16 periods of `sq`. `done` rises when the code is final. If you raise `en` again with `keep` high, the held code is used at once. A reset, a search that ended with `fail`, or a disable during a search makes the next enable search again.
+
+## Electrical characteristics
+
+The figures below are at the trimmed code, with 2 pF at `vi` and 1 pF at `vq`. Minimum and maximum are taken over the three corners of the sign-off run, the eight crossings of the specification's ranges and the ten slow mismatch samples, and the last column names where each extreme was found. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
+
+Sources of the figures:
+- Corners and mismatch: the sign-off run of `.ci/run` on a clean clone at revision 8bd1c39 (build/signoff/imagquad/spec/values.csv), whose netlists are those of this revision. The system, range and amplitude step benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic.
+- Crossings: `make crossings` at revision 6af6db5, with the same netlists (doc/crossings.md). The system bench at ss_low_rc_cold gave no figures.
+- Mismatch: nine of the ten slow samples. Sample 2 gave no figures, because ngspice's co-simulation with Icarus reported a time reversal.
+- Model: the model bench (`signoff sim signoff/imagquad.toml model`) at each corner, against the extracted core.
+
+| Parameter | Limit | Minimum | Typical (tt) | Maximum | Where the extremes lie |
+|---|---|---|---|---|---|
+| Frequency after trim (kHz) | 98 to 102 | 99.80 | 99.97 | 100.50 | fast_cold_high, slow sample 3 |
+| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.11 | 89.90 | 90.82 | slow sample 8, ss_low_rc_hot |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 83.4 (missed) | 99.80 | 108.5 | slow sample 8, fast_cold_high |
+| Amplitude of `vq` (mV peak) | | 80.5 | 99.08 | 108.0 | slow sample 8, fast_cold_high |
+| THD of `vi` (%) | at most 2 | 0.18 | 0.28 | 0.89 | slow sample 1, fast_hot_low |
+| Start-up to 90% amplitude at the trimmed code (us) | at most 500 | 41.7 | 41.9 | 81.5 | slow sample 10, ss_low_rc_hot |
+| Enable to `done` (us) | at most 1200 | 981 | 1158 | 1158 (no `done` at slow_hot_low, missed) | fast_cold_high, tt |
+| Supply current after trim (uA) | at most 50 at tt | 27.0 | 28.3 | 32.9 | fast_cold_high, ff_high_rc_hot |
+| Envelope overshoot after start-up (%) | at most 20 | 0.9 | 2.3 | 101.5 (missed) | slow sample 1, ss_low_rc_hot |
+| Final trim code | 1 to 62 | 10 | 32 | 63 (missed) | fast_cold_high, slow_hot_low |
+| Frequency at code 32, untrimmed (kHz) | | 80.97 | 99.95 | 127.4 | slow_hot_low, fast_cold_high |
+| Frequency at code 0 (kHz) | at most 98 | 56.9 | 70.49 | 89.53 | slow_hot_low, fast_cold_high |
+| Frequency at code 63 (kHz) | at least 102 | 100.1 (missed) | 123.21 | 155.4 | slow_hot_low, fast_cold_high |
+| Largest frequency step between codes (%, model) | at most 1.5 | 1.44 | 1.44 | 1.48 | tt and slow, both between codes 0 and 1 |
+| Model against transistors at codes 0, 32 and 63 (%) | at most 3 | 0.16 | 0.16 | 1.08 | tt, slow |
+
+The frequency at codes 0, 32 and 63 comes from the range bench (the code forced, 360 us from the preset), and the other rows of the transistors from the system bench. The untrimmed frequency spreads by 1.6% (one sigma over the mean) over the nine slow mismatch samples that gave figures (the first count at code 32, 82.1 to 86.6 kHz against 83.87 kHz nominal).
+
+A figure marked missed is outside the specification's limit and is on the project's pending list (signoff/pending) with its cause.
+
+## Curves
+
+Frequency against code at the three corners, from the model (lines) and from the transistor range bench at codes 0, 32 and 63 (points):
+
+![frequency against code](freq_vs_code.png)
+
+`vi` and `vq` over three periods after the search at tt, and the harmonics of `vi` (sign-off run, tt, extracted core):
+
+![waveforms at tt](waveforms_tt.png)
+
+The envelope of `vi` from enable, with the trial codes of the search, at tt (same run). The dashed line marks `done`.
+
+![start-up and search at tt](startup_trim_tt.png)
+
+Amplitude and THD of `vi` at the corners (sign-off run) and the crossings (`make crossings`), with the specification's limits:
+
+![amplitude and THD](amplitude_thd.png)
+
+The drawn core (layout/vdta_core.tcl), 109,054 um2 in its bounding box:
+
+![vdta_core layout](vdta_core_layout.png)
+
+## Noise
+
+ngspice has no periodic noise analysis, so the noise of the running oscillator is an estimate. The noise bench (benches/noise.sp) holds `vi` and `vq` at mid-rail through noiseless 1 ohm senses, with the core, the excess and loss pairs at their preset, the reference ladder and the next stages in place, and reads by .noise the current that the blocks inject into each node at 100 kHz. A linear oscillator with that noise and a node capacitance C has a phase noise of L(df) = (in_vi^2 + in_vq^2) / (4 C^2 (2 pi df)^2 A^2) at an offset df from the carrier, for an amplitude A of 100 mV. This leaves out the flicker noise that the oscillator converts up to the carrier and the noise of the bias currents, which moves the frequency rather than the nodes.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Noise current into `vi` at 100 kHz (pA/rtHz) | 2.27 | 2.04 | 2.52 |
+| Noise current into `vq` at 100 kHz (pA/rtHz) | 2.06 | 1.83 | 2.32 |
+| Capacitance at `vi` (pF, from its admittance at 100 kHz) | 24.2 | 26.9 | 21.6 |
+| Phase noise at 1 kHz offset (dBc/Hz, estimate) | -79.9 | -81.8 | -78.0 |
+| Phase noise at 10 kHz offset (dBc/Hz, estimate) | -99.9 | -101.8 | -98.0 |
+
+These figures come from `signoff sim signoff/imagquad.toml noise --corner X` on this revision, with the core as extracted.
