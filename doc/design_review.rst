@@ -107,17 +107,17 @@ The first circuit was read with its netlists, its CI run and its system waveform
      - The amplitude sat 5.5% high at tt and moved by -7 to +14% with mismatch.
      - high
      - The integrating OTA's input pair became an n pair on a long p mirror, which took its systematic offset from 5.9 to -1.0 mV. The remaining spread came from the mean of ``vi``, which gmF's input offset moves by up to 7 mV while the detector compared the positive peak with a tap referred to ``vcm``. The loop now regulates the peak-to-peak amplitude: a second detector samples the negative peak, and the OTA is a differential-difference stage that holds ``vpk - vpn`` at ``vamp - vaml`` (see the design notes and the third review below).
-     - Rows amplitude (three corners) and amplitude_mismatch (85 to 115 mV over the ten slow samples). The full run at revision 6af6db5 (extracted core) read 99.80 mV at tt, so the centring holds. Over the slow samples it read 83.4 to 92.3 mV against 89.07 mV nominal (-6.3 to +3.6%, nine samples; sample 2 gave no value, see the co-simulation note in the design notes): two samples miss both 85 mV and the 5% aim, because at slow the envelope sags after ``run`` and still creeps when the amplitude is read. amplitude_mismatch is on the pending list with these figures.
+     - Rows amplitude (three corners) and amplitude_mismatch (85 to 115 mV over the ten slow samples). The full run at revision 01c8da3 (extracted core) read 99.70 mV at tt, so the centring holds. Over the ten slow samples it read 82.8 to 91.9 mV against 88.49 mV nominal (-6.5 to +3.9%): two samples miss both 85 mV and the 5% aim, because at slow the envelope sags after ``run`` and still creeps when the amplitude is read. amplitude_mismatch is on the pending list with these figures.
    * - C3
      - The untrimmed frequency moved by 5 to 6% (one sigma) with mismatch, and one slow sample needed more than code 63.
      - high
      - Each matched device of the VDTA is about four times larger at the same W/L, and the mirror that gives ``idac`` in bias_gen sixteen times. The range bench over the ten slow samples gives a sigma of 2.1% at code 32 (3.7% before). The DAC base went to 52 units and its reference to 31, which puts 100 kHz between codes 25 and 26 at tt with steps of at most 1.44%. Holding three sigma at both ends of every crossing would need a range about 6% wider, which six bits with steps under 1.5% cannot give at n near 0.75. The window is centred between the two crossings that bind (1.3 and 1.6 sigma, see the design notes).
-     - Range bench at every crossing (doc/crossings.md); rows trim_code_mismatch (final code 1 to 62 over the slow samples) and untrimmed_spread (printed). In the full run at revision 6af6db5 the first count at code 32 read 82.1 to 86.6 kHz over nine slow samples (83.87 kHz nominal) and the search ended at codes 51 to 60 (56 nominal). The crossings show the window too narrow at slow_hot_low, where code 63 gives 100.1 kHz and the search ends at 63; that crossing is on the pending list.
+     - Range bench at every crossing (doc/crossings.md); rows trim_code_mismatch (final code 1 to 62 over the slow samples) and untrimmed_spread (printed). In the full run at revision 01c8da3 the first count at code 32 read 82.1 to 86.5 kHz over the ten slow samples (1.55% one sigma, 83.86 kHz nominal) and the search ended at codes 51 to 60 (56 nominal). The crossings show the window too narrow at slow_hot_low, where code 63 gives 100.1 kHz and the search ends at 63; that crossing is on the pending list.
    * - C4
      - Start-up overshoot reached 26.7% in slow sample 3 against 20%.
      - medium
      - The preset's ``vctrl0`` replica gave a loss that missed the excess conductance by 5.9% (one sigma) over the slow samples, mostly through the 8 um2 mirrors that set the gains of the excess pair and of the loss pair's output and tail. These mirrors are now 32 to 64 um2 (3.7%). The replica runs at 1.5 times the balance tail, because the loop settles above the balance point once the detector no longer kicks ``vi``.
-     - Row amp_loop_mismatch (``env_overshoot_pct`` at most 20% over the slow samples). The full run at revision 6af6db5 read 0.9 to 33.4% over nine slow samples (two above 20%) and 48.8% at fast (row amp_loop_stability). The replica's fixed ratio of 1.5 misses the loss that the loop needs with the drawn core, about 1.2, 1.5 and 2.0 times gx at slow, tt and fast, so the envelope sags at slow and overshoots at fast; an attack path and a release path in the agc_ota were tried on copies and not taken (design notes). Both rows are on the pending list.
+     - Row amp_loop_mismatch (``env_overshoot_pct`` at most 20% over the slow samples). The full run at revision 01c8da3 read 0.9 to 31.9% over the ten slow samples (four above 20%) and 49.6% at fast (row amp_loop_stability). The replica's fixed ratio of 1.5 misses the loss that the loop needs with the drawn core, about 1.2, 1.5 and 2.0 times gx at slow, tt and fast, so the envelope sags at slow and overshoots at fast; an attack path and a release path in the agc_ota were tried on copies and not taken (design notes). Both rows are on the pending list.
    * - C6
      - Enabled during a slow supply ramp, the envelope reached 650 mV and the loop took about 600 us to recover.
      - medium

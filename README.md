@@ -33,20 +33,20 @@ The analog top `imagquad_analog` (spice/imagquad_analog.spice) connects the bloc
 
 ## Results
 
-The system-level figures below come from one run of `signoff run signoff/imagquad.toml` at revision 6af6db5, whose netlists are those of this revision; `.ci/run` on a clean clone at revision 8bd1c39 gave the same values.csv, ended in SIGNOFF OPEN for imagquad and SIGNOFF PASS for vdta_core, and took 3733 s on 8 cores. The system, range and amplitude step benches simulate `vdta_core` as extracted by Magic (capacitance only) and every other block on its schematic (transistors with junction areas and estimated wire loads). The run wrote them to build/signoff/imagquad/spec/values.csv; the mismatch ranges are read from that run's ten slow samples, of which sample 2 gave no value (ngspice's co-simulation reported a time reversal, see doc/design_notes.md). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance, and the fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The model bench's rows (largest step between codes and model against transistors) come from `signoff sim signoff/imagquad.toml model` at each corner on this revision's netlists, also with the extracted core; doc/model.md gives the model and its figures.
+The figures below come from `.ci/run` on a clean clone at revision 01c8da3 (`signoff run signoff/imagquad.toml`, written to build/signoff/imagquad/spec/values.csv and each run's log). The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance, and the fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
 
-| Figure | Limit | tt | slow | fast | Over nine slow mismatch samples | Bench |
+| Figure | Limit | tt | slow | fast | Over ten slow mismatch samples | Bench |
 |---|---|---|---|---|---|---|
-| Enable to trim done (us) | at most 1200 | 1158.2 | 1075.3 | 999.3 | 1062.3 to 1092.3 | system |
+| Enable to trim done (us) | at most 1200 | 1158.3 | 1075.3 | 999.2 | 1062.3 to 1092.3 | system |
 | Trim code found | 1 to 62 | 32 | 56 | 18 | 51 to 60 | system |
-| Frequency after trim (kHz) | 98 to 102 | 99.97 | 100.10 | 99.87 | 99.85 to 100.50 | system |
-| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.90 | 89.29 | 90.64 | 89.11 to 89.39 | system |
-| Amplitude of `vi` (mV peak) | 85 to 115 | 99.80 | 89.07 | 106.80 | 83.4 to 92.3 (missed, two samples) | system |
-| THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.28 | 0.22 | 0.87 | 0.18 to 0.31 | system |
-| Start-up to 90% amplitude (us) | at most 500 | 41.9 | 41.9 | 51.9 | 41.7 to 41.9 | system |
+| Frequency after trim (kHz) | 98 to 102 | 99.97 | 100.09 | 99.88 | 99.67 to 100.50 | system |
+| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.92 | 89.29 | 90.64 | 89.09 to 89.40 | system |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 99.70 | 88.49 | 106.99 | 82.8 to 91.9 (missed, two samples) | system |
+| THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.27 | 0.22 | 0.87 | 0.16 to 0.32 | system |
+| Start-up to 90% amplitude (us) | at most 500 | 41.9 | 41.8 | 51.9 | 41.7 to 41.9 | system |
 | Supply current after trim (uA) | at most 50, tt only | 28.3 | | | | system |
-| Envelope overshoot (%) | at most 20 | 2.3 | 11.1 | 48.8 (missed) | 0.9 to 33.4 (missed, two samples) | system |
-| Frequency of the first count at code 32 (kHz) | reported | 99.97 | 83.87 | 114.57 | 82.1 to 86.6 | system |
+| Envelope overshoot (%) | at most 20 | 0.6 | 13.5 | 49.6 (missed) | 0.9 to 31.9 (missed, four samples) | system |
+| Frequency of the first count at code 32 (kHz) | reported | 99.96 | 83.86 | 114.58 | 82.1 to 86.5 (1.55% one sigma) | system |
 | Amplitude loop margin from a kick of the settled envelope (deg) | at least 50 (the project's own row) | 77.1 | no value | 77.5 | not run | amp_step |
 | Size of that kick (%) | -15 to -5 (the project's own row) | -9.0 | no value | -9.3 | not run | amp_step |
 | Frequency at code 0 (kHz) | at most 98 | 70.49 | 58.60 | 80.59 | | range |
@@ -57,13 +57,15 @@ The system-level figures below come from one run of `signoff run signoff/imagqua
 | Model against transistors, worst of codes 0, 32 and 63 (%) | at most 3 | 0.16 | 1.08 | 0.25 | | model |
 | VDTA and capacitor core area (um2) | reported | 109,054 (bounding box of the drawn core) | | | | layout |
 
-The amplitude loop misses three things in this run, all on the pending list with their causes. At fast the envelope overshoots by 48.8% after `run` rises, at slow it sags after `run` and creeps back over about 1 ms, so the amp_step bench at slow stops before its kick and two slow samples read their amplitude low, and one slow sample's re-enable reads as a 33.4% overshoot. The preset of the loop's control voltage is right at tt only: the drawn core's negative conductance grows from slow to fast, and the preset does not follow it (doc/design_notes.md, "Amplitude loop at the corners with the drawn core").
+The trim logic's rows (testbench, reset test and flow) are given in their own sections below. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum over the corners, the crossings and the mismatch samples, with the main curves and a noise estimate.
+
+The amplitude loop misses its rows at fast and over the slow samples, all on the pending list with their causes. At fast the envelope overshoots by 49.6% after `run` rises. At slow it sags after `run` and creeps back over about 1 ms, so the amp_step bench at slow stops before its kick, two slow samples read their amplitude low, and four read an overshoot above 20%. The preset of the loop's control voltage is right at tt only: the drawn core's negative conductance grows from slow to fast, and the preset does not follow it (doc/design_notes.md, "Amplitude loop at the corners with the drawn core").
 
 The drawn core alone is signed off by `signoff run signoff/vdta_core.toml` (SIGNOFF PASS): Magic and KLayout DRC, LVS, and the lag of `vq` behind `vi` through gmF at 100 kHz on the extracted core, 90.03, 89.30 and 90.70 degrees at tt, slow and fast (88.5 to 91.5).
 
 ![vdta_core layout](doc/vdta_core_layout.png)
 
-The crossings of the specification's ranges (`make crossings`, the same revision) are in doc/crossings.md. Their misses (the envelope's overshoot at three crossings, and at slow_hot_low the trim window, which ends the search at code 63, and an amplitude of 84.4 mV) are on the pending list.
+The crossings of the specification's ranges (`make crossings` at revision 6af6db5, before the system bench gave every clock edge of the logic its own time point) are in doc/crossings.md. Their misses (the envelope's overshoot at three crossings, and at slow_hot_low the trim window, which ends the search at code 63, and an amplitude of 84.4 mV) are on the pending list.
 
 The shortest bench of each block gives these figures at tt (`signoff sim signoff/imagquad.toml BENCH --corner tt`, one bench at a time on this revision; vdta_dc and vdta_ac simulate the drawn core as extracted by Magic, the other benches their blocks' schematics):
 
@@ -82,6 +84,7 @@ The shortest bench of each block gives these figures at tt (`signoff sim signoff
 | peak_detector | step of `vi` as each track switch closes (mV) | 0.15, -0.18 | peak_detector |
 | agc_ota | loop crossover (kHz), zero (kHz), phase margin (deg) | 3.27, 0.50, 68.4 | agc_ota_ac |
 | loss_pair | gx, and gl at the preset `vctrl0` (uS) | 1.04, 1.59 | loss_excess_dc |
+| core with the excess and loss pairs | noise current into `vi` and `vq` at 100 kHz (pA/rtHz), and the linear estimate of phase noise at 1 kHz offset (dBc/Hz) | 2.27, 2.06, -79.9 | noise |
 
 Re-enables after a 10 us and a 200 us disable, a supply ramp with `en` high and a large amplitude disturbance are recorded in doc/mode_changes.md (`make mode-changes` at tt, extracted core, written at revision c3b8b75 while only documents differed from it; its reference waveform was the tt system run of the full run at 6af6db5).
 
@@ -146,6 +149,7 @@ It builds the logic and the generated netlists, runs the unit tests of the wavef
 | `make mode-changes` | Re-enables after a 10 us and a 200 us disable, a supply ramp and a large amplitude disturbance at tt, written to doc/mode_changes.md (about an hour on 4 cores) |
 | `make crossings` | Every block bench, the range deck and the system deck at the eight crossings of the specification's ranges, written to doc/crossings.md (about two hours on 4 cores) |
 | `make flow` | The trim logic through the stock OpenROAD flow and OpenSTA at slow and fast, into build/flow (about 80 s on two threads) |
+| `make plots` | Draws the datasheet's curves into doc/ from a whole sign-off run (`PLOT_RUN`, build/signoff/imagquad by default) and doc/crossings.md, installing matplotlib first |
 | `make layout` | Draws the core into build/layout/vdta_core.gds with Magic |
 | `make layout-png` | Draws doc/vdta_core_layout.png from that layout with KLayout's Python module |
 | `make model` | Makes the real-number model's parameter file and frequency table at one corner (`CORNER=tt` by default) and checks the model against the transistors (doc/model.md) |

@@ -57,29 +57,27 @@ You must raise `en` only once `vdd` lies within its range. If `en` rises while t
 
 ## Using it
 
-Hold `rst_n` low until the clock runs, then raise `en`. While `run` is low for 32 clock cycles, the preset holds `vi` at its target peak and `vq` at `vcm`, so the oscillation starts at its settled amplitude when `run` rises. The logic loads code 32, waits four periods of `sq`, and then judges six codes from the most significant bit down, each by counting clock cycles over 16 periods of `sq`. `done` rises when the code is final. If you raise `en` again with `keep` high, the held code is used at once. A reset, a search that ended with `fail`, or a disable during a search makes the next enable search again.
+Hold `rst_n` low until the clock runs, then raise `en`. While `run` is low for 32 clock cycles, the preset holds `vi` at its target peak and `vq` at `vcm`, so the oscillation starts at its settled amplitude when `run` rises. The logic loads code 32, waits four periods of `sq`, and then judges six codes from the most significant bit down, each by counting clock cycles over 16 periods of `sq`. `done` rises when the code is final. If you raise `en` again with `keep` high, the held code is used at once. Set `keep` at least two clock cycles before `en` rises, because the logic reads it through its own synchroniser at the third clock edge after `en`. A reset, a search that ended with `fail`, or a disable during a search makes the next enable search again.
 
 ## Electrical characteristics
 
 The figures below are at the trimmed code, with 2 pF at `vi` and 1 pF at `vq`. Minimum and maximum are taken over the three corners of the sign-off run, the eight crossings of the specification's ranges and the ten slow mismatch samples, and the last column names where each extreme was found. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
 
 Sources of the figures:
-- Corners and mismatch: the sign-off run of `.ci/run` on a clean clone at revision 8bd1c39 (build/signoff/imagquad/spec/values.csv), whose netlists are those of this revision. The system, range and amplitude step benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic.
-- Crossings: `make crossings` at revision 6af6db5, with the same netlists (doc/crossings.md). The system bench at ss_low_rc_cold gave no figures.
-- Mismatch: nine of the ten slow samples. Sample 2 gave no figures, because ngspice's co-simulation with Icarus reported a time reversal.
-- Model: the model bench (`signoff sim signoff/imagquad.toml model`) at each corner, against the extracted core.
+- Corners, mismatch and model: the sign-off run of `.ci/run` on a clean clone at revision 01c8da3 (build/signoff/imagquad/spec/values.csv and each run's log), whose netlists are those of this revision. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic.
+- Crossings: `make crossings` at revision 6af6db5 (doc/crossings.md), with the same netlists but before the system bench gave every clock edge of the logic its own time point. The system bench at ss_low_rc_cold gave no figures there, because ngspice's co-simulation with Icarus reported a time reversal.
 
 | Parameter | Limit | Minimum | Typical (tt) | Maximum | Where the extremes lie |
 |---|---|---|---|---|---|
-| Frequency after trim (kHz) | 98 to 102 | 99.80 | 99.97 | 100.50 | fast_cold_high, slow sample 3 |
-| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.11 | 89.90 | 90.82 | slow sample 8, ss_low_rc_hot |
-| Amplitude of `vi` (mV peak) | 85 to 115 | 83.4 (missed) | 99.80 | 108.5 | slow sample 8, fast_cold_high |
-| Amplitude of `vq` (mV peak) | | 80.5 | 99.08 | 108.0 | slow sample 8, fast_cold_high |
-| THD of `vi` (%) | at most 2 | 0.18 | 0.28 | 0.89 | slow sample 1, fast_hot_low |
+| Frequency after trim (kHz) | 98 to 102 | 99.67 | 99.97 | 100.50 | slow samples 4 and 2 |
+| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.09 | 89.92 | 90.82 | slow sample 8, ss_low_rc_hot |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 82.8 (missed) | 99.70 | 108.5 | slow sample 8, fast_cold_high |
+| Amplitude of `vq` (mV peak) | | 79.9 | 98.97 | 108.0 | slow sample 8, fast_cold_high |
+| THD of `vi` (%) | at most 2 | 0.16 | 0.27 | 0.89 | slow sample 2, fast_hot_low |
 | Start-up to 90% amplitude at the trimmed code (us) | at most 500 | 41.7 | 41.9 | 81.5 | slow sample 10, ss_low_rc_hot |
 | Enable to `done` (us) | at most 1200 | 981 | 1158 | 1158 (no `done` at slow_hot_low, missed) | fast_cold_high, tt |
 | Supply current after trim (uA) | at most 50 at tt | 27.0 | 28.3 | 32.9 | fast_cold_high, ff_high_rc_hot |
-| Envelope overshoot after start-up (%) | at most 20 | 0.9 | 2.3 | 101.5 (missed) | slow sample 1, ss_low_rc_hot |
+| Envelope overshoot after start-up (%) | at most 20 | 0.6 | 0.6 | 101.5 (missed) | tt, ss_low_rc_hot |
 | Final trim code | 1 to 62 | 10 | 32 | 63 (missed) | fast_cold_high, slow_hot_low |
 | Frequency at code 32, untrimmed (kHz) | | 80.97 | 99.95 | 127.4 | slow_hot_low, fast_cold_high |
 | Frequency at code 0 (kHz) | at most 98 | 56.9 | 70.49 | 89.53 | slow_hot_low, fast_cold_high |
@@ -87,11 +85,13 @@ Sources of the figures:
 | Largest frequency step between codes (%, model) | at most 1.5 | 1.44 | 1.44 | 1.48 | tt and slow, both between codes 0 and 1 |
 | Model against transistors at codes 0, 32 and 63 (%) | at most 3 | 0.16 | 0.16 | 1.08 | tt, slow |
 
-The frequency at codes 0, 32 and 63 comes from the range bench (the code forced, 360 us from the preset), and the other rows of the transistors from the system bench. The untrimmed frequency spreads by 1.6% (one sigma over the mean) over the nine slow mismatch samples that gave figures (the first count at code 32, 82.1 to 86.6 kHz against 83.87 kHz nominal).
+The frequency at codes 0, 32 and 63 comes from the range bench (the code forced, 360 us from the preset), the model's rows from the model bench, and the other rows of the transistors from the system bench. The untrimmed frequency spreads by 1.55% (one sigma over the mean) over the ten slow mismatch samples (the first count at code 32, 82.1 to 86.5 kHz against 83.86 kHz nominal).
 
 A figure marked missed is outside the specification's limit and is on the project's pending list (signoff/pending) with its cause.
 
 ## Curves
+
+The curves are drawn by `make plots` from the sign-off run at revision 01c8da3 and from doc/crossings.md.
 
 Frequency against code at the three corners, from the model (lines) and from the transistor range bench at codes 0, 32 and 63 (points):
 
