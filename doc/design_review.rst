@@ -126,7 +126,7 @@ The first circuit was read with its netlists, its CI run and its system waveform
    * - C5
      - One system run cost about 12.5 CPU minutes, and CI took 24 minutes before the extracted core, the model and the faults.
      - medium
-     - The system deck ends 350 us after its re-enable (1.75 ms in place of 1.95 ms). The track-and-hold detectors made each run costlier than the review measured: a 0.25 ms copy shows that each detector's logic edges cost about a quarter of the run, and none of the solver options tried made it cheaper, KLU included (design notes). The faults are aimed at short benches. Not fixed: with the extracted core and both detectors one system run needs about 24 CPU minutes when eight run side by side on the 8 cores, and the configuration runs thirteen system decks, three range decks and three amplitude step decks, so ``.ci/run`` took 3733 s (62 minutes) alone on 8 cores on a clean clone at revision 8bd1c39 (SIGNOFF OPEN for imagquad, SIGNOFF PASS for vdta_core), against the aim of about 30 minutes.
+     - The system deck ends 350 us after its re-enable (1.75 ms in place of 1.95 ms). The track-and-hold detectors made each run costlier than the review measured: a 0.25 ms copy shows that each detector's logic edges cost about a quarter of the run, and none of the solver options tried made it cheaper, KLU included (design notes). The faults are aimed at short benches. Not fixed: with the extracted core and both detectors one system run needs about 24 CPU minutes when eight run side by side on the 8 cores, and the configuration runs thirteen system decks, three range decks and three amplitude step decks, so ``.ci/run`` took 3733 s (62 minutes) alone on 8 cores on a clean clone at revision 8bd1c39. With the model bench, the logic testbenches, the flow, the noise bench and the two further faults it took 5269 s (88 minutes) at revision 01c8da3, of which the spec group took 4742 s and the faults 441 s (SIGNOFF OPEN for imagquad, SIGNOFF PASS for vdta_core), against the aim of about 30 minutes. Not fixed.
      - The time of ``.ci/run``.
 
 Review of the plan for the remaining work

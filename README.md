@@ -33,7 +33,7 @@ The analog top `imagquad_analog` (spice/imagquad_analog.spice) connects the bloc
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone at revision 01c8da3 (`signoff run signoff/imagquad.toml`, written to build/signoff/imagquad/spec/values.csv and each run's log). The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance, and the fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
+The figures below come from `.ci/run` on a clean clone at revision 01c8da3 (`signoff run signoff/imagquad.toml`, written to build/signoff/imagquad/spec/values.csv and each run's log). That run took 5269 s (88 minutes) on 8 cores. It ended in SIGNOFF OPEN for imagquad, because every row that failed is on the pending list, with all three of its planted faults caught, and in SIGNOFF PASS for vdta_core. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance, and the fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
 
 | Figure | Limit | tt | slow | fast | Over ten slow mismatch samples | Bench |
 |---|---|---|---|---|---|---|
