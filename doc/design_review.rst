@@ -77,7 +77,7 @@ Second review
      - The stability row reads overshoot after a preset start, which has no step in it, so a loop with about 22 degrees of margin would pass.
      - medium
      - The ``amp_step`` bench kicks the settled envelope by about 10% with a charge step into ``vq`` at its negative peak, where a charge moves the amplitude and not the phase (a bench flip-flop clocked by ``sq`` times it). The loop is type 2: the envelope integrates the net conductance at ``vi`` and the OTA is proportional and integral. So the envelope swings back past its settled value at any damping, and the size of that swing against the kick gives the damping and the margin of the type-2 loop. The review's example of a damping of 0.2 swings back by 57% of its kick and reads 22.6 degrees.
-     - Rows ``amp_disturbance`` (at least 50 degrees) and ``amp_kick`` (a kick of 5 to 15%) of the project's configuration, at three corners: 70.5, 67.5 and 68.0 degrees at tt, slow and fast in the full sign-off run, after the integrating capacitor went from 12.3 to 19 pF (with 12.3 pF slow read 48.3 degrees; see the design notes). Mismatch samples are not run on this bench.
+     - Rows ``amp_disturbance`` (at least 50 degrees) and ``amp_kick`` (a kick of 5 to 15%) of the project's configuration, at three corners: 70.5, 67.5 and 68.0 degrees at tt, slow and fast in the full sign-off run, after the integrating capacitor went from 12.3 to 19 pF (with 12.3 pF slow read 48.3 degrees; see the design notes). With the linear proportional path and the faster integrator, `signoff sim` on the amp_step bench read 63.2, 67.2 and 63.8 degrees. Mismatch samples are not run on this bench.
    * - S3
      - The first judgement sees the envelope sag while the parasitic loss is removed, so code 32 can read slow and a chip whose right code is 31 ends at 32.
      - medium
@@ -107,7 +107,7 @@ The first circuit was read with its netlists, its CI run and its system waveform
      - The amplitude sat 5.5% high at tt and moved by -7 to +14% with mismatch.
      - high
      - The integrating OTA's input pair became an n pair on a long p mirror, which took its systematic offset from 5.9 to -1.0 mV. The remaining spread came from the mean of ``vi``, which gmF's input offset moves by up to 7 mV while the detector compared the positive peak with a tap referred to ``vcm``. The loop now regulates the peak-to-peak amplitude: a second detector samples the negative peak, and the OTA is a differential-difference stage that holds ``vpk - vpn`` at ``vamp - vaml`` (see the design notes and the third review below).
-     - Rows amplitude (three corners) and amplitude_mismatch (85 to 115 mV over the ten slow samples). The full run at revision 01c8da3 (extracted core) read 99.70 mV at tt, so the centring holds. Over the ten slow samples it read 82.8 to 91.9 mV against 88.49 mV nominal (-6.5 to +3.9%): two samples miss both 85 mV and the 5% aim, because at slow the envelope sags after ``run`` and still creeps when the amplitude is read. amplitude_mismatch is on the pending list with these figures.
+     - Rows amplitude (three corners) and amplitude_mismatch (85 to 115 mV over the ten slow samples). The full run at revision 01c8da3 (extracted core) read 99.70 mV at tt, and 82.8 to 91.9 mV over the ten slow samples, because at slow the envelope sagged after ``run`` and still crept when the amplitude was read. With the linear proportional path and the faster integrator (design notes), the `signoff sim` runs of the system bench read 100.77 mV at tt, 91.90 mV at slow, and 90.12 to 93.64 mV over the ten slow samples (-1.9 to +1.9% of nominal), inside 85 mV and the 5% aim.
    * - C3
      - The untrimmed frequency moved by 5 to 6% (one sigma) with mismatch, and one slow sample needed more than code 63.
      - high
@@ -117,11 +117,11 @@ The first circuit was read with its netlists, its CI run and its system waveform
      - Start-up overshoot reached 26.7% in slow sample 3 against 20%.
      - medium
      - The preset's ``vctrl0`` replica gave a loss that missed the excess conductance by 5.9% (one sigma) over the slow samples, mostly through the 8 um2 mirrors that set the gains of the excess pair and of the loss pair's output and tail. These mirrors are now 32 to 64 um2 (3.7%). The replica runs at 1.5 times the balance tail, because the loop settles above the balance point once the detector no longer kicks ``vi``.
-     - Row amp_loop_mismatch (``env_overshoot_pct`` at most 20% over the slow samples). The full run at revision 01c8da3 read 0.9 to 31.9% over the ten slow samples (four above 20%) and 49.6% at fast (row amp_loop_stability). The replica's fixed ratio of 1.5 misses the loss that the loop needs with the drawn core, about 1.2, 1.5 and 2.0 times gx at slow, tt and fast, so the envelope sags at slow and overshoots at fast; an attack path and a release path in the agc_ota were tried on copies and not taken (design notes). Both rows are on the pending list.
+     - Row amp_loop_mismatch (``env_overshoot_pct`` at most 20% over the slow samples). The full run at revision 01c8da3 read 0.9 to 31.9% over the ten slow samples (four above 20%) and 49.6% at fast (row amp_loop_stability). The replica's fixed ratio of 1.5 misses the loss that the loop needs with the drawn core, about 1.2, 1.5 and 2.0 times gx at slow, tt and fast. An attack path and a release path in the agc_ota were tried on copies and not taken. The proportional path now drives a resistor, with a gain of about 5 over plus and minus 0.5 V in place of 2.5 over +60 mV, and the integrator runs four times as fast, so the loop holds the preset's error with a small amplitude error (design notes). The `signoff sim` runs of the system bench read 2.4, 1.7 and 15.5% at tt, slow and fast, and 0.7 to 4.7% over the ten slow samples. The crossings were not run again on this netlist.
    * - C6
      - Enabled during a slow supply ramp, the envelope reached 650 mV and the loop took about 600 us to recover.
      - medium
-     - The README states the operating condition: ``en`` rises only after ``vdd`` is inside 1.62 to 1.98 V. The supply ramp and a disturbance to about three times the amplitude are recorded by ``make mode-changes`` (revision c3b8b75, extracted core, tt): the ramp's envelope peaked at 610 mV and came back within 10% 1078 us after the ramp ended, with the search ending at code 31 and 98.56 kHz; the disturbance drove the envelope from 98.7 to 261 mV and it recovered in 528 us. The loop's large-signal recovery was not changed. Its integrator slews at 9.4 nA into 19 pF (0.5 mV/us), and the attack and release paths tried for the overshoot at fast (design notes, amplitude loop at the corners) did not bring that overshoot within 20% and were not taken.
+     - The README states the operating condition: ``en`` rises only after ``vdd`` is inside 1.62 to 1.98 V. The supply ramp and a disturbance to about three times the amplitude are recorded by ``make mode-changes`` (revision c3b8b75, extracted core, tt): the ramp's envelope peaked at 610 mV and came back within 10% 1078 us after the ramp ended, with the search ending at code 31 and 98.56 kHz; the disturbance drove the envelope from 98.7 to 261 mV and it recovered in 528 us. These figures are of the old loop, whose integrator slewed at 9.4 nA into 19 pF (0.5 mV/us). The integrator now slews at 37.5 nA (about 2 mV/us) and the proportional path reaches plus and minus 0.5 V; ``make mode-changes`` was not run again on this netlist.
      - ``make mode-changes``, doc/mode_changes.md.
    * - C5
      - One system run cost about 12.5 CPU minutes, and CI took 24 minutes before the extracted core, the model and the faults.

@@ -33,39 +33,50 @@ The analog top `imagquad_analog` (spice/imagquad_analog.spice) connects the bloc
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone at revision 01c8da3 (`signoff run signoff/imagquad.toml`, written to build/signoff/imagquad/spec/values.csv and each run's log). That run took 5269 s (88 minutes) on 8 cores. It ended in SIGNOFF OPEN for imagquad, because every row that failed is on the pending list, with all three of its planted faults caught, and in SIGNOFF PASS for vdta_core. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance, and the fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
+The figures below come from two `signoff sim` runs on this netlist:
+- `signoff sim signoff/imagquad.toml system amp_step model range --corner tt,slow,fast --samples 0`;
+- `signoff sim signoff/imagquad.toml system --corner slow --samples 10`.
+
+These are the decks, corners and fixed seeds that `signoff run signoff/imagquad.toml` runs. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance. The fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
 
 | Figure | Limit | tt | slow | fast | Over ten slow mismatch samples | Bench |
 |---|---|---|---|---|---|---|
-| Enable to trim done (us) | at most 1200 | 1158.3 | 1075.3 | 999.2 | 1062.3 to 1092.3 | system |
+| Enable to trim done (us) | at most 1200 | 1158.2 | 1073.2 | 1000.2 | 1061.3 to 1092.3 | system |
 | Trim code found | 1 to 62 | 32 | 56 | 18 | 51 to 60 | system |
-| Frequency after trim (kHz) | 98 to 102 | 99.97 | 100.09 | 99.88 | 99.67 to 100.50 | system |
-| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.92 | 89.29 | 90.64 | 89.09 to 89.40 | system |
-| Amplitude of `vi` (mV peak) | 85 to 115 | 99.70 | 88.49 | 106.99 | 82.8 to 91.9 (missed, two samples) | system |
-| THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.27 | 0.22 | 0.87 | 0.16 to 0.32 | system |
-| Start-up to 90% amplitude (us) | at most 500 | 41.9 | 41.8 | 51.9 | 41.7 to 41.9 | system |
-| Supply current after trim (uA) | at most 50, tt only | 28.3 | | | | system |
-| Envelope overshoot (%) | at most 20 | 0.6 | 13.5 | 49.6 (missed) | 0.9 to 31.9 (missed, four samples) | system |
-| Frequency of the first count at code 32 (kHz) | reported | 99.96 | 83.86 | 114.58 | 82.1 to 86.5 (1.55% one sigma) | system |
-| Amplitude loop margin from a kick of the settled envelope (deg) | at least 50 (the project's own row) | 77.1 | no value | 77.5 | not run | amp_step |
-| Size of that kick (%) | -15 to -5 (the project's own row) | -9.0 | no value | -9.3 | not run | amp_step |
-| Frequency at code 0 (kHz) | at most 98 | 70.49 | 58.60 | 80.59 | | range |
-| Frequency at code 63 (kHz) | at least 102 | 123.21 | 104.05 | 140.85 | | range |
-| Frequency at code 32, untrimmed (kHz) | reported | 99.95 | 83.87 | 114.60 | | range |
+| Frequency after trim (kHz) | 98 to 102 | 100.01 | 100.15 | 99.90 | 99.73 to 100.53 | system |
+| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.87 | 89.32 | 90.64 | 89.16 to 89.41 | system |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 100.77 | 91.90 | 107.90 | 90.12 to 93.64 | system |
+| THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.30 | 0.22 | 0.89 | 0.16 to 0.32 | system |
+| Start-up to 90% amplitude (us) | at most 500 | 41.9 | 41.8 | 41.9 | 40.8 to 41.9 | system |
+| Supply current after trim (uA) | at most 50, tt only | 29.0 | | | | system |
+| Envelope overshoot (%) | at most 20 | 2.4 | 1.7 | 15.5 | 0.7 to 4.7 | system |
+| Frequency of the first count at code 32 (kHz) | reported | 99.96 | 84.05 | 113.97 | 81.9 to 87.0 (1.63% one sigma) | system |
+| Amplitude loop margin from a kick of the settled envelope (deg) | at least 50 (the project's own row) | 63.2 | 67.2 | 63.8 | not run | amp_step |
+| Size of that kick (%) | -15 to -5 (the project's own row) | -7.4 | -6.7 | -7.9 | not run | amp_step |
+| Frequency at code 0 (kHz) | at most 98 | 70.64 | 59.04 | 80.20 | | range |
+| Frequency at code 63 (kHz) | at least 102 | 123.30 | 104.17 | 140.66 | | range |
+| Frequency at code 32, untrimmed (kHz) | reported | 99.96 | 84.14 | 113.87 | | range |
 | Loss at the preset (uS) | 1.2 to 2 (the project's own row) | 1.59 | 1.50 | 1.69 | | loss_excess_dc |
-| Largest step between codes (%), at code 0 at every corner | at most 1.5 | 1.44 | 1.48 | 1.46 | | model |
-| Model against transistors, worst of codes 0, 32 and 63 (%) | at most 3 | 0.16 | 1.08 | 0.25 | | model |
+| Largest step between codes (%), at code 0 at every corner | at most 1.5 | 1.44 | 1.47 | 1.46 | | model |
+| Model against transistors, worst of codes 0, 32 and 63 (%) | at most 3 | 0.06 | 0.56 | 0.24 | | model |
 | VDTA and capacitor core area (um2) | reported | 109,054 (bounding box of the drawn core) | | | | layout |
 
-The trim logic's rows (testbench, reset test and flow) are given in their own sections below. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum over the corners, the crossings and the mismatch samples, with the main curves and a noise estimate.
+The trim logic's rows (testbench, reset test and flow) are given in their own sections below. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum over the corners, the crossings and the mismatch samples, with the main curves and a noise estimate. The loss at the preset comes from the loss and excess bench (`signoff sim signoff/imagquad.toml loss_excess_dc --corner tt,slow,fast`), whose netlists this change left as they were.
 
-The amplitude loop misses its rows at fast and over the slow samples, all on the pending list with their causes. At fast the envelope overshoots by 49.6% after `run` rises. At slow it sags after `run` and creeps back over about 1 ms, so the amp_step bench at slow stops before its kick, two slow samples read their amplitude low, and four read an overshoot above 20%. The preset of the loop's control voltage is right at tt only: the drawn core's negative conductance grows from slow to fast, and the preset does not follow it (doc/design_notes.md, "Amplitude loop at the corners with the drawn core").
+The amplitude loop now meets its rows at every corner and over the slow samples. Its proportional path drives a resistor in place of a diode, which gives a gain of about 5 over plus and minus 0.5 V, and its integrator runs four times as fast (doc/design_notes.md, "Amplitude loop: a linear proportional path and a faster integrator"). Before, the full run at revision 01c8da3 read these figures:
+- 49.6% of overshoot at fast, from a preset of the loop's control voltage that is right at tt only;
+- a sag after `run` at slow that crept back over about 1 ms;
+- a slow amplitude of 82.8 to 91.9 mV over the samples.
+
+The fast corner's 15.5% is still the figure nearest its limit.
 
 The drawn core alone is signed off by `signoff run signoff/vdta_core.toml` (SIGNOFF PASS): Magic and KLayout DRC, LVS, and the lag of `vq` behind `vi` through gmF at 100 kHz on the extracted core, 90.03, 89.30 and 90.70 degrees at tt, slow and fast (88.5 to 91.5).
 
 ![vdta_core layout](doc/vdta_core_layout.png)
 
-The crossings of the specification's ranges (`make crossings` at revision 6af6db5, before the system bench gave every clock edge of the logic its own time point) are in doc/crossings.md. Their misses (the envelope's overshoot at three crossings, and at slow_hot_low the trim window, which ends the search at code 63, and an amplitude of 84.4 mV) are on the pending list.
+The crossings of the specification's ranges are in doc/crossings.md. They come from `make crossings` at revision 6af6db5, with the old amplitude loop and before the system bench gave every clock edge of the logic its own time point, and were not run again on this netlist. Their misses are on the pending list:
+- the envelope's overshoot at three crossings;
+- at slow_hot_low, the trim window, which ends the search at code 63, and an amplitude of 84.4 mV.
 
 The shortest bench of each block gives these figures at tt (`signoff sim signoff/imagquad.toml BENCH --corner tt`, one bench at a time on this revision; vdta_dc and vdta_ac simulate the drawn core as extracted by Magic, the other benches their blocks' schematics):
 
@@ -82,11 +93,11 @@ The shortest bench of each block gives these figures at tt (`signoff sim signoff
 | comparator | hysteresis (mV), delays (ns) | 10.2, 388 and 401 | comparator |
 | peak_detector | error of the positive and negative detectors at 100 mV and 100 kHz (mV) | 0.41, -0.50 | peak_detector |
 | peak_detector | step of `vi` as each track switch closes (mV) | 0.15, -0.18 | peak_detector |
-| agc_ota | loop crossover (kHz), zero (kHz), phase margin (deg) | 3.27, 0.50, 68.4 | agc_ota_ac |
+| agc_ota | loop crossover (kHz), zero (kHz), phase margin with a full period of detector delay (deg) | 7.79, 0.71, 55.3 | agc_ota_ac |
 | loss_pair | gx, and gl at the preset `vctrl0` (uS) | 1.04, 1.59 | loss_excess_dc |
 | core with the excess and loss pairs | noise current into `vi` and `vq` at 100 kHz (pA/rtHz), and the linear estimate of phase noise at 1 kHz offset (dBc/Hz) | 2.27, 2.06, -79.9 | noise |
 
-Re-enables after a 10 us and a 200 us disable, a supply ramp with `en` high and a large amplitude disturbance are recorded in doc/mode_changes.md (`make mode-changes` at tt, extracted core, written at revision c3b8b75 while only documents differed from it; its reference waveform was the tt system run of the full run at 6af6db5).
+Re-enables after a 10 us and a 200 us disable, a supply ramp with `en` high and a large amplitude disturbance are recorded in doc/mode_changes.md (`make mode-changes` at tt, extracted core, written at revision c3b8b75 while only documents differed from it; its reference waveform was the tt system run of the full run at 6af6db5). Those runs had the old amplitude loop (a diode-loaded proportional path and an integrator four times slower) and were not run again on this netlist.
 
 The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 

@@ -61,43 +61,52 @@ Hold `rst_n` low until the clock runs, then raise `en`. While `run` is low for 3
 
 ## Electrical characteristics
 
-The figures below are at the trimmed code, with 2 pF at `vi` and 1 pF at `vq`. Minimum and maximum are taken over the three corners of the sign-off run, the eight crossings of the specification's ranges and the ten slow mismatch samples, and the last column names where each extreme was found. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
+The figures below are at the trimmed code, with 2 pF at `vi` and 1 pF at `vq`. Minimum and maximum are taken over the three corners and the ten slow mismatch samples, and the last column but one names where each extreme was found. The corners are:
+- tt: 1.8 V, 27 C;
+- slow: ss, 1.62 V, 0 C, high R and C;
+- fast: ff, 1.98 V, 70 C, low R and C.
 
 Sources of the figures:
-- Corners, mismatch and model: the sign-off run of `.ci/run` on a clean clone at revision 01c8da3 (build/signoff/imagquad/spec/values.csv and each run's log), whose netlists are those of this revision. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic.
-- Crossings: `make crossings` at revision 6af6db5 (doc/crossings.md), with the same netlists but before the system bench gave every clock edge of the logic its own time point. The system bench at ss_low_rc_cold gave no figures there, because ngspice's co-simulation with Icarus reported a time reversal.
+- **Corners, mismatch and model:** `signoff sim signoff/imagquad.toml system amp_step model range --corner tt,slow,fast --samples 0` and `signoff sim signoff/imagquad.toml system --corner slow --samples 10` on this netlist. These are the decks and fixed seeds of the sign-off run. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic.
+- **Crossings:** the last column gives the range over the crossings from `make crossings` at revision 6af6db5 (doc/crossings.md). That run had the old amplitude loop, and came before the system bench gave every clock edge of the logic its own time point. It was not run again on this netlist, so its amplitude-loop figures (overshoot, start-up, amplitude) describe the old loop. The system bench at ss_low_rc_cold gave no figures there, because ngspice's co-simulation with Icarus reported a time reversal.
 
-| Parameter | Limit | Minimum | Typical (tt) | Maximum | Where the extremes lie |
-|---|---|---|---|---|---|
-| Frequency after trim (kHz) | 98 to 102 | 99.67 | 99.97 | 100.50 | slow samples 4 and 2 |
-| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.09 | 89.92 | 90.82 | slow sample 8, ss_low_rc_hot |
-| Amplitude of `vi` (mV peak) | 85 to 115 | 82.8 (missed) | 99.70 | 108.5 | slow sample 8, fast_cold_high |
-| Amplitude of `vq` (mV peak) | | 79.9 | 98.97 | 108.0 | slow sample 8, fast_cold_high |
-| THD of `vi` (%) | at most 2 | 0.16 | 0.27 | 0.89 | slow sample 2, fast_hot_low |
-| Start-up to 90% amplitude at the trimmed code (us) | at most 500 | 41.7 | 41.9 | 81.5 | slow sample 10, ss_low_rc_hot |
-| Enable to `done` (us) | at most 1200 | 981 | 1158 | 1158 (no `done` at slow_hot_low, missed) | fast_cold_high, tt |
-| Supply current after trim (uA) | at most 50 at tt | 27.0 | 28.3 | 32.9 | fast_cold_high, ff_high_rc_hot |
-| Envelope overshoot after start-up (%) | at most 20 | 0.6 | 0.6 | 101.5 (missed) | tt, ss_low_rc_hot |
-| Final trim code | 1 to 62 | 10 | 32 | 63 (missed) | fast_cold_high, slow_hot_low |
-| Frequency at code 32, untrimmed (kHz) | | 80.97 | 99.95 | 127.4 | slow_hot_low, fast_cold_high |
-| Frequency at code 0 (kHz) | at most 98 | 56.9 | 70.49 | 89.53 | slow_hot_low, fast_cold_high |
-| Frequency at code 63 (kHz) | at least 102 | 100.1 (missed) | 123.21 | 155.4 | slow_hot_low, fast_cold_high |
-| Largest frequency step between codes (%, model) | at most 1.5 | 1.44 | 1.44 | 1.48 | tt and slow, both between codes 0 and 1 |
-| Model against transistors at codes 0, 32 and 63 (%) | at most 3 | 0.16 | 0.16 | 1.08 | tt, slow |
+| Parameter | Limit | Minimum | Typical (tt) | Maximum | Where the extremes lie | Crossings, old loop (6af6db5) |
+|---|---|---|---|---|---|---|
+| Frequency after trim (kHz) | 98 to 102 | 99.73 | 100.01 | 100.53 | slow samples 4 and 2 | 99.80 to 100.2 |
+| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.16 | 89.87 | 90.64 | slow sample 8, fast | 89.15 to 90.82 |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 90.12 | 100.77 | 107.90 | slow sample 8, fast | 84.39 (missed) to 108.5 |
+| Amplitude of `vq` (mV peak) | | 86.95 | 100.04 | 107.21 | slow sample 8, fast | 83.58 to 108.0 |
+| THD of `vi` (%) | at most 2 | 0.16 | 0.30 | 0.89 | slow sample 2, fast | 0.19 to 0.89 |
+| Start-up to 90% amplitude at the trimmed code (us) | at most 500 | 40.8 | 41.9 | 41.9 | slow sample 6, fast | 41.8 to 81.5 |
+| Enable to `done` (us) | at most 1200 | 1000 | 1158 | 1158 | fast, tt | 981 to 1075 (no `done` at slow_hot_low, missed) |
+| Supply current after trim (uA) | at most 50 at tt | 29.0 | 29.0 | 30.8 | tt, slow sample 7 | 27.0 to 32.9 |
+| Envelope overshoot after start-up (%) | at most 20 | 0.7 | 2.4 | 15.5 | slow sample 1, fast | 11.1 to 101.5 (missed) |
+| Amplitude loop margin from a kick (deg) | at least 50 | 63.2 | 63.2 | 67.2 | tt, slow | not run |
+| Final trim code | 1 to 62 | 18 | 32 | 60 | fast, slow sample 5 | 10 to 63 (missed) |
+| Frequency at code 32, untrimmed (kHz) | | 84.14 | 99.96 | 113.87 | slow, fast | 80.97 to 127.4 |
+| Frequency at code 0 (kHz) | at most 98 | 59.04 | 70.64 | 80.20 | slow, fast | 56.9 to 89.53 |
+| Frequency at code 63 (kHz) | at least 102 | 104.17 | 123.30 | 140.66 | slow, fast | 100.1 (missed) to 155.4 |
+| Largest frequency step between codes (%, model) | at most 1.5 | 1.44 | 1.44 | 1.47 | tt, slow, both between codes 0 and 1 | not run |
+| Model against transistors at codes 0, 32 and 63 (%) | at most 3 | 0.06 | 0.06 | 0.56 | tt, slow | not run |
 
-The frequency at codes 0, 32 and 63 comes from the range bench (the code forced, 360 us from the preset), the model's rows from the model bench, and the other rows of the transistors from the system bench. The untrimmed frequency spreads by 1.55% (one sigma over the mean) over the ten slow mismatch samples (the first count at code 32, 82.1 to 86.5 kHz against 83.86 kHz nominal).
+Where these figures come from:
+- The frequency at codes 0, 32 and 63 comes from the range bench (the code forced, 360 us from the preset).
+- The model's rows come from the model bench, and the margin from the amplitude step bench.
+- The other rows of the transistors come from the system bench.
+
+The untrimmed frequency spreads by 1.63% (one sigma over the mean) over the ten slow mismatch samples: the first count at code 32 reads 81.9 to 87.0 kHz, against 84.05 kHz nominal.
 
 A figure marked missed is outside the specification's limit and is on the project's pending list (signoff/pending) with its cause.
 
 ## Curves
 
-The curves are drawn by `make plots` from the sign-off run at revision 01c8da3 and from doc/crossings.md.
+The curves are drawn by `make plots PLOT_RUN=...` from the `signoff sim` run of the three corners named above (this netlist) and from doc/crossings.md (revision 6af6db5, the old amplitude loop).
 
 Frequency against code at the three corners, from the model (lines) and from the transistor range bench at codes 0, 32 and 63 (points):
 
 ![frequency against code](freq_vs_code.png)
 
-`vi` and `vq` over three periods after the search at tt, and the harmonics of `vi` (sign-off run, tt, extracted core):
+`vi` and `vq` over three periods after the search at tt, and the harmonics of `vi` (`signoff sim` run, tt, extracted core):
 
 ![waveforms at tt](waveforms_tt.png)
 
@@ -105,7 +114,7 @@ The envelope of `vi` from enable, with the trial codes of the search, at tt (sam
 
 ![start-up and search at tt](startup_trim_tt.png)
 
-Amplitude and THD of `vi` at the corners (sign-off run) and the crossings (`make crossings`), with the specification's limits:
+Amplitude and THD of `vi` at the corners (`signoff sim` run, this netlist) and the crossings (`make crossings` at revision 6af6db5, old amplitude loop), with the specification's limits:
 
 ![amplitude and THD](amplitude_thd.png)
 

@@ -162,8 +162,88 @@ Figures here are from the full run of `signoff run signoff/imagquad.toml` at rev
 - At fast the envelope overshot by 48.8% (row at most 20). The preset puts `vctrl` at 0.790 V when `run` rises (the loss and excess bench gives a `vctrl0` of 0.786 V), and the loop needs about 0.875 V at code 32. The envelope grew from 107 to 161 mV within 120 us of `run`, while `vpk - vamp` reached 52 mV and the integrator slewed at its limit, 9.4 nA into 19 pF (0.5 mV/us). The search then ran on a falling envelope, and after the bench's re-enable the envelope reached 149 mV again.
 - At slow the envelope sagged instead. The preset puts `vctrl` at 0.897 V (gl 1.50 uS against gx 0.99 uS in the loss and excess bench), and the loop settles at about 0.82 V at code 32. After `run` the envelope fell from 88 to 74 mV within 20 us and came back to 89 mV only about 1.1 ms later. With `vpk - vamp` and `vaml - vpn` both near -15 mV, the integrator's two pairs (4.7 nA tails, about 0.07 uS each) give about 2 nA, so `vctrl` fell by only about 0.1 mV/us. The amp_step bench at slow therefore stopped on its own check (the envelope drifted by 3.87% before the kick), and two of the ten slow mismatch samples read 83.4 and 83.6 mV (row at least 85), because the amplitude is read while it still creeps. In sample 8 the re-enable's sag (to about 60 mV) was read as a 33.4% overshoot over a low settled value.
 - The cause at both ends is the preset. The replica sets `vctrl0` at 1.5 times the loss tail at which gl equals gx, which is right at tt, where the VDTA's negative conductance at `vi` is about 0.48 uS. That conductance comes from the transconductors' excess phase and grows with gm and frequency: 0.17, 0.48 and 0.89 uS at slow, tt and fast at 100 kHz (the core's AC deck), more at code 32 at fast (about 114 kHz). The loss that the loop needs is then about 1.2, 1.5 and 2.0 times gx at slow, tt and fast, against the replica's fixed 1.5. The loop's own pace cannot make up for it: its zero at 0.5 to 0.6 kHz sets a tail of about 300 us, and more integrator gm would move the zero up unless the 19 pF grows with it.
-- Tried and not taken, each on the same three copies: (1) an attack path in the agc_ota, a pair of 8 by 4 um on 250 nA whose `vpk` side feeds a diode above a 137.5 nA threshold source, so that it adds up to about 110 nA into `vctrl` once `vpk` stands about 7 mV above `vamp`, with its tail switched on by `run`. The tail node's step at `run` kicked `vpk` down by 94 mV through the pair's gate, and `vctrl` fell to 0.43 V at tt. (2) The same pair at 4 by 2 um with its tail on whenever `en` is high: the fast peak fell from 161 to 147 mV, still 37% over the settled value, and tt and slow did not change. (3) The same with a mirror-image release path that takes up to 110 nA out of `vctrl` once `vpk` stands 7 mV below `vamp`: fast peaked at 144 mV, and at slow the envelope still sat at 74 to 79 mV over the first 300 us. The netlist keeps the agc_ota without either path. The rows amp_loop_stability, amp_disturbance, amp_kick, amplitude_mismatch and amp_loop_mismatch stay on the pending list with these figures.
+- Tried and not taken, each on the same three copies: (1) an attack path in the agc_ota, a pair of 8 by 4 um on 250 nA whose `vpk` side feeds a diode above a 137.5 nA threshold source, so that it adds up to about 110 nA into `vctrl` once `vpk` stands about 7 mV above `vamp`, with its tail switched on by `run`. The tail node's step at `run` kicked `vpk` down by 94 mV through the pair's gate, and `vctrl` fell to 0.43 V at tt. (2) The same pair at 4 by 2 um with its tail on whenever `en` is high: the fast peak fell from 161 to 147 mV, still 37% over the settled value, and tt and slow did not change. (3) The same with a mirror-image release path that takes up to 110 nA out of `vctrl` once `vpk` stands 7 mV below `vamp`: fast peaked at 144 mV, and at slow the envelope still sat at 74 to 79 mV over the first 300 us. The netlist keeps the agc_ota without either path. The fourth attempt, in the next section, met these rows.
 - Crossings (doc/crossings.md, same revision) show the same preset error: `env_overshoot_pct` 56.4% at fast_hot_low, 58.8% at fast_cold_high and 101.5% at ss_low_rc_hot, and 11 to 18% at the other four crossings that gave figures. slow_hot_low needs more than code 63 (code 63 gives 100.1 kHz there), so the trim window is too narrow at that crossing.
+
+## Amplitude loop: a linear proportional path and a faster integrator
+This is the fourth attempt at the rows of the section above. Figures come from these runs:
+- the agc_ota AC bench (`signoff sim signoff/imagquad.toml agc_ota_ac --corner tt,slow,fast`);
+- copies of the system deck at tt, slow and fast cut to 0.4 ms, with only `agc_ota` changed and `vctrl`, `vb`, `vpk` and `vpn` saved;
+- `signoff sim signoff/imagquad.toml system amp_step model range --corner tt,slow,fast --samples 0` and `signoff sim signoff/imagquad.toml system --corner slow --samples 10` on the final netlist (the extracted core, every other block on its schematic).
+
+A behavioural model of the envelope loop was written for this analysis in Python, outside the project, and is not kept. It follows these equations:
+- dA/dt = A kL (vctrl_bal - vctrl) / (2 C1), with kL = 4.3 uS/V and C1 = 25 pF;
+- vctrl = vb + Q / Ci, and dQ/dt = It [tanh(ea / 2nUT) + tanh(eb / 2nUT)] on Ci = 19 pF;
+- vb follows the proportional path's law;
+- `vpk` and `vpn` move two thirds of the way to A once a period, half a period apart.
+
+With the circuit's numbers (It = 4.7 nA, and a diode at vb on 12.5 nA against a 62.5 nA pair), and the preset errors of the section above (-0.085 V at fast, +0.077 V at slow), the model gave a peak of 166 mV at fast and a dip to 73.5 mV at slow. The full run gave 161 and 74 mV. Read as a type-2 loop with a sampled detector, the model gave 80 degrees from a 10% kick, where the amp_step bench read 77.
+
+The model shows where the overshoot comes from. Once `run` rises, the envelope grows at A kL Δ / (2 C1) for a preset error Δ. The proportional path stops the growth only when the amplitude error e reaches Δ / gp, and the integrator then takes the error away with the loop's zero. Two things held the old path back:
+- Its gain gp was 2.5.
+- Its diode load let vb rise by only about 60 mV, so at fast the rest of the 0.085 V came from the integrator, at 9.4 nA into 19 pF.
+
+The overshoot falls as the gain rises, and the slow tail falls as the integrator's gm rises. The loop's zero then moves up, and the phase margin from the kick sets how far. In the model:
+- a symmetric path with gp = 5.5 and a range of ±0.47 V, with tails of 18.8 nA, gave 14.5% at fast, a dip to -15% at slow that recovered within 230 us, and 65 degrees;
+- gp = 4.4 gave 16.9%.
+
+Changes to agc_ota:
+- The proportional pair's load is a resistor: ten 200 um segments of res_high_po_0p35, about 2 MOhm. It is fed with 250 nA against a 250 nA tail, so vb rests at about 0.5 V and swings over 0 to 1 V. The gain is the range over 2 n UT.
+- The pair is 16 by 1 um lvt, so that 125 nA a side stays in weak inversion.
+- The integrator's tails went from 4.7 to 18.75 nA, through four units on `nb` in place of one.
+- The replica that holds vb during the preset is two segments on 1.25 uA, on a rail of its own.
+
+The agc_ota AC bench read these values at tt, slow and fast. Its margin assumes a full period of detector delay.
+
+| Figure | tt | slow | fast | Before (tt) |
+|---|---|---|---|---|
+| crossover (kHz) | 7.79 | 6.89 | 8.42 | 3.28 |
+| zero (kHz) | 0.71 | 0.61 | 0.79 | 0.49 |
+| margin (deg) | 55.3 | 58.7 | 52.7 | 68.4 |
+
+Failures met on the way:
+- Units of 4 by 4 um mirrored from the 1 by 4 um units of `pbias` gave 16 nA in place of 50 nA, because the two widths fall in different model bins. The path now has its own rail of 8 by 4 um units, fed by two units of `iba`, and every ratio on it is set by repeated devices of one shape.
+- A first version ran the pair on 0.5 uA into 0.4 MOhm with no replica. Its 16 by 1 um pair was in moderate inversion: it read a gm/I of 18 /V at 0.5 uA, and the gain was 3.4. The current was cut to 250 nA and the load raised to 2 MOhm. That load would take about 40 us to settle on Ci during the preset, so vb needs a replica.
+- With the replica's current sources on the path's rail, vb stepped down by 75 mV within 0.5 us of `run` rising at tt (copy of the system deck, v(vb) from 0.419 to 0.342 V). When the replica turned off, its ten drains rose to vdd, and their overlap capacitance pulled the shared rail and cut vb's bias. On its own rail, vb moved by 4 mV at tt across `run`.
+
+In the copies cut to 0.4 ms, the new loop read as follows (after `run` rises, against the old netlist in the same copies):
+
+| Copy | Peak of the envelope | Lowest | At 200 us |
+|---|---|---|---|
+| fast, new | 124.5 mV (14.5% over the settled 108.7) | | 110.3 mV |
+| fast, old | 159.9 mV | | 141.9 mV |
+| slow, new | | 75.4 mV | 84.7 mV |
+| slow, old | | 72.1 mV | 75.7 mV |
+
+Whole benches on the final netlist:
+
+| Figure | tt | slow | fast | Before (full run at 01c8da3) |
+|---|---|---|---|---|
+| `env_overshoot_pct` (%) | 2.39 | 1.72 | 15.52 | 0.6 / 13.5 / 49.6 |
+| `amp_mv` (mV) | 100.77 | 91.90 | 107.90 | 99.70 / 88.49 / 106.99 |
+| `t90_us` (us) | 41.9 | 41.8 | 41.9 | 41.9 / 41.8 / 51.9 |
+| `thd_pct` (%) | 0.30 | 0.22 | 0.89 | 0.27 / 0.22 / 0.87 |
+| `idd_ua` (uA) | 29.0 | 30.2 | 30.2 | 28.3 at tt |
+| amp_step `pm_deg` (deg) | 63.2 | 67.2 | 63.8 | 77.1 / no value / 77.5 |
+| amp_step `kick_pct` (%) | -7.4 | -6.7 | -7.9 | -9.0 / no value / -9.3 |
+| model `error_pct` (%) | 0.06 | 0.56 | 0.24 | 0.16 / 1.08 / 0.25 |
+
+Notes on these figures:
+- At slow the amplitude now settles at 91.9 mV, against a `vamp - vcm` of about 90 mV. Before, it was read at 88.5 mV while it still crept.
+- The margin fell from about 77 to 63 degrees. The row is at least 50.
+- The amp_step bench at slow gives a value again, because the envelope has settled before the kick.
+- The fast corner's overshoot, 15.5%, is still the figure nearest its limit. The rest of the preset error is a detector period of growth plus Δ / gp.
+
+Over the ten slow mismatch samples (`signoff sim signoff/imagquad.toml system --corner slow --samples 10`):
+
+| Figure | Now | Before (full run at 01c8da3) |
+|---|---|---|
+| `amp_mv` (mV) | 90.1 to 93.6 | 82.8 to 91.9, two below 85 |
+| `env_overshoot_pct` (%) | 0.7 to 4.7 | 0.9 to 31.9, four above 20 |
+
+The rows amp_loop_stability, amp_disturbance, amp_kick, amplitude_mismatch and amp_loop_mismatch are met in these runs, and left the pending list.
+
+The faster integrator also changes the loop's large-signal recovery: it now slews at 37.5 nA into 19 pF, about 2 mV/us. `make mode-changes` (doc/mode_changes.md) was not run again on this netlist, so its figures are those of the old loop.
 
 ## Co-simulation time reversal
 - In slow mismatch sample 2 of the full run and in the system bench at ss_low_rc_cold of the crossings, ngspice's d_cosim printed "XSPICE time is behind vtime" and then "Error: time reversal" from the Icarus shim (at 0.46 ms and 1.02 ms). signoff takes no value from such a run, so every mismatch row reads as an error in that run. The run itself went on to its end, with the logic ahead of the analog side for a while.

@@ -102,26 +102,27 @@ Each transistor run ramps the supply over 4 us, raises `en` at 5 us and `run` at
 
 ## Figures
 
-The figures below come from `signoff sim signoff/imagquad.toml model --corner tt` (then slow, then fast, one at a time) on this revision, with the model against the extracted core and every other block on its schematic.
+The figures below come from `signoff sim signoff/imagquad.toml system amp_step model range --corner tt,slow,fast --samples 0` on the netlist with the amplitude loop's linear proportional path (doc/design_notes.md, "Amplitude loop: a linear proportional path and a faster integrator"), with the model against the extracted core and every other block on its schematic. That run did not record the bench's CPU time.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | amp_v, the target amplitude (mV) | 99.77 | 89.78 | 109.73 |
 | C1, C2 (pF) | 24.75, 24.99 | 27.57, 27.87 | 22.02, 22.26 |
 | The core's own capacitors at `vi`, `vq` (pF, from the netlist) | 22.39, 24.94 | 25.11, 27.95 | 19.83, 22.09 |
-| gx at code 32, and the preset loss (uS) | 1.61, 1.59 | 1.22, 1.50 | 2.10, 1.69 |
-| Settled frequency at codes 0, 32 and 63 (kHz) | 70.55, 99.81, 123.25 | 59.08, 84.21, 104.26 | 80.15, 113.77, 140.68 |
+| gx at code 32, and the preset loss (uS) | 1.61, 1.59 | 1.22, 1.50 | 2.10, 1.70 |
+| Settled frequency at codes 0, 32 and 63 (kHz) | 70.55, 99.81, 123.25 | 59.07, 84.20, 104.25 | 80.14, 113.75, 140.67 |
 | Code whose settled frequency lies nearest 100 kHz | 32 | 56 | 18 |
-| step_max_pct (step_max_code) | 1.44 (0) | 1.48 (0) | 1.46 (0) |
-| Transistors against model over the window at code 0 (kHz) | 70.44, 70.32 | 58.98, 58.34 | 80.83, 80.70 |
-| The same at code 32 (kHz) | 99.87, 99.86 | 83.80, 83.66 | 114.33, 114.62 |
-| The same at code 63 (kHz) | 123.21, 123.23 | 104.04, 103.92 | 140.73, 141.04 |
-| Envelope over the window, transistors against model, codes 0, 32 and 63 (mV) | 94/95, 97/101, 95/100 | 83/73, 72/73, 73/69 | 130/123, 141/141, 149/150 |
-| error_pct | 0.16 | 1.08 | 0.25 |
-| CPU time of the bench (s) | 242 | 276 | 258 |
+| step_max_pct (step_max_code) | 1.44 (0) | 1.47 (0) | 1.46 (0) |
+| Transistors against model over the window at code 0 (kHz) | 70.41, 70.42 | 58.27, 58.59 | 80.24, 80.44 |
+| The same at code 32 (kHz) | 99.89, 99.83 | 83.97, 83.87 | 114.01, 114.18 |
+| The same at code 63 (kHz) | 123.25, 123.23 | 104.03, 104.06 | 140.69, 140.88 |
+| Envelope over the window, transistors against model, codes 0, 32 and 63 (mV) | 94/97, 98/100, 96/100 | 67/79, 78/79, 72/77 | 112/117, 122/125, 123/130 |
+| error_pct | 0.06 | 0.56 | 0.24 |
 
-The codes nearest 100 kHz are the codes at which the system bench's search ended at the three corners. The largest step falls at code 0 at every corner, where the DAC's relative step is largest, and stays under the 1.5% row by 0.02 to 0.06 points. With the planted DAC-weight fault (the 32-unit branch drawn with 16 units), the fault run of `signoff run signoff/imagquad.toml --only faults` read `step_max_pct` 13.16, 13.40 and 13.25 at code 31 at tt, slow and fast, so row dac_step fails at every corner.
+Before the loop's change (the full run at revision 01c8da3), error_pct read 0.16, 1.08 and 0.25: the transistors' envelope at slow then dipped and crept, which the model's linear path did not follow.
+
+The codes nearest 100 kHz are the codes at which the system bench's search ended at the three corners. The largest step falls at code 0 at every corner, where the DAC's relative step is largest, and stays under the 1.5% row by 0.03 to 0.06 points. With the planted DAC-weight fault (the 32-unit branch drawn with 16 units), the fault run of `signoff run signoff/imagquad.toml --only faults` read `step_max_pct` 13.16, 13.40 and 13.25 at code 31 at tt, slow and fast, so row dac_step fails at every corner.
 
 ## What the model leaves out
 
-The model has no mismatch, no harmonics, no offset of either output from `vcm`, and `vq` is always in exact quadrature. gm follows a code change at once, with none of the DAC's settling. The loop's proportional path is linear, where the circuit's saturates for positive errors and grows several times stronger for negative ones, and the integrator does not slew. The envelope equation holds no step at `run`: at slow the transistors' envelope dips within the first period after `run` and the loop brings it back faster than the model's linear path, so the model's window frequency at code 0 reads about 1% low there. The growth conductance is exact at codes 0, 32 and 63 and interpolated between them.
+The model has no mismatch, no harmonics, no offset of either output from `vcm`, and `vq` is always in exact quadrature. gm follows a code change at once, with none of the DAC's settling. The loop's proportional path is linear, where the circuit's saturates once the amplitude error passes about 2 n UT (vb's range is about 0 to 1 V), and the integrator does not slew. The envelope equation holds no step at `run`: at slow the transistors' envelope at code 0 dips to about 67 mV over the window against the model's 79 mV, so the model's window frequency at code 0 reads 0.56% high there. The growth conductance is exact at codes 0, 32 and 63 and interpolated between them.
