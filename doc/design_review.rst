@@ -112,12 +112,12 @@ The first circuit was read with its netlists, its CI run and its system waveform
      - The untrimmed frequency moved by 5 to 6% (one sigma) with mismatch, and one slow sample needed more than code 63.
      - high
      - Each matched device of the VDTA is about four times larger at the same W/L, and the mirror that gives ``idac`` in bias_gen sixteen times. The range bench over the ten slow samples gives a sigma of 2.1% at code 32 (3.7% before). The DAC base went to 52 units and its reference to 31, which puts 100 kHz between codes 25 and 26 at tt with steps of at most 1.44%. Holding three sigma at both ends of every crossing would need a range about 6% wider, which six bits with steps under 1.5% cannot give at n near 0.75. The window is centred between the two crossings that bind (1.3 and 1.6 sigma, see the design notes).
-     - Range bench at every crossing (doc/crossings.md); rows trim_code_mismatch (final code 1 to 62 over the slow samples) and untrimmed_spread (printed). In the full run at revision 01c8da3 the first count at code 32 read 82.1 to 86.5 kHz over the ten slow samples (1.55% one sigma, 83.86 kHz nominal) and the search ended at codes 51 to 60 (56 nominal). The crossings show the window too narrow at slow_hot_low, where code 63 gives 100.1 kHz and the search ends at 63; that crossing is on the pending list.
+     - Range bench at every crossing (doc/crossings.md); rows trim_code_mismatch (final code 1 to 62 over the slow samples) and untrimmed_spread (printed). In the full run at revision 01c8da3 the first count at code 32 read 82.1 to 86.5 kHz over the ten slow samples (1.55% one sigma, 83.86 kHz nominal) and the search ended at codes 51 to 60 (56 nominal). The crossings show the window too narrow at slow_hot_low, where code 63 gives 100.19 kHz (row dac_reach_high, at least 102); the search there ends at code 62 with 99.76 kHz. That crossing is on the pending list.
    * - C4
      - Start-up overshoot reached 26.7% in slow sample 3 against 20%.
      - medium
      - The preset's ``vctrl0`` replica gave a loss that missed the excess conductance by 5.9% (one sigma) over the slow samples, mostly through the 8 um2 mirrors that set the gains of the excess pair and of the loss pair's output and tail. These mirrors are now 32 to 64 um2 (3.7%). The replica runs at 1.5 times the balance tail, because the loop settles above the balance point once the detector no longer kicks ``vi``.
-     - Row amp_loop_mismatch (``env_overshoot_pct`` at most 20% over the slow samples). The full run at revision 01c8da3 read 0.9 to 31.9% over the ten slow samples (four above 20%) and 49.6% at fast (row amp_loop_stability). The replica's fixed ratio of 1.5 misses the loss that the loop needs with the drawn core, about 1.2, 1.5 and 2.0 times gx at slow, tt and fast. An attack path and a release path in the agc_ota were tried on copies and not taken. The proportional path now drives a resistor, with a gain of about 5 over plus and minus 0.5 V in place of 2.5 over +60 mV, and the integrator runs four times as fast, so the loop holds the preset's error with a small amplitude error (design notes). The `signoff sim` runs of the system bench read 2.4, 1.7 and 15.5% at tt, slow and fast, and 0.7 to 4.7% over the ten slow samples. The crossings were not run again on this netlist.
+     - Row amp_loop_mismatch (``env_overshoot_pct`` at most 20% over the slow samples). The full run at revision 01c8da3 read 0.9 to 31.9% over the ten slow samples (four above 20%) and 49.6% at fast (row amp_loop_stability). The replica's fixed ratio of 1.5 misses the loss that the loop needs with the drawn core, about 1.2, 1.5 and 2.0 times gx at slow, tt and fast. An attack path and a release path in the agc_ota were tried on copies and not taken. The proportional path now drives a resistor, with a gain of about 5 over plus and minus 0.5 V in place of 2.5 over +60 mV, and the integrator runs four times as fast, so the loop holds the preset's error with a small amplitude error (design notes). The `signoff sim` runs of the system bench read 2.4, 1.7 and 15.5% at tt, slow and fast, and 0.7 to 4.7% over the ten slow samples. At the crossings (``make crossings`` on this netlist, doc/crossings.md) it read 1.7 to 20.9%, over 20% only at ss_low_rc_hot, which is on the pending list.
    * - C6
      - Enabled during a slow supply ramp, the envelope reached 650 mV and the loop took about 600 us to recover.
      - medium

@@ -37,7 +37,7 @@ The figures below come from two `signoff sim` runs on this netlist:
 - `signoff sim signoff/imagquad.toml system amp_step model range --corner tt,slow,fast --samples 0`;
 - `signoff sim signoff/imagquad.toml system --corner slow --samples 10`.
 
-These are the decks, corners and fixed seeds that `signoff run signoff/imagquad.toml` runs. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance. The fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
+These are the decks, corners and fixed seeds that `signoff run signoff/imagquad.toml` runs. `.ci/run` on a clean clone at revision 745782e (an empty HOME, 5133 s on 8 cores) gave the same figures, and ended in SIGNOFF PASS for imagquad, with all 32 spec items met and its three planted faults caught, and for vdta_core. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance. The fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
 
 | Figure | Limit | tt | slow | fast | Over ten slow mismatch samples | Bench |
 |---|---|---|---|---|---|---|
@@ -74,9 +74,9 @@ The drawn core alone is signed off by `signoff run signoff/vdta_core.toml` (SIGN
 
 ![vdta_core layout](doc/vdta_core_layout.png)
 
-The crossings of the specification's ranges are in doc/crossings.md. They come from `make crossings` at revision 6af6db5, with the old amplitude loop and before the system bench gave every clock edge of the logic its own time point, and were not run again on this netlist. Their misses are on the pending list:
-- the envelope's overshoot at three crossings;
-- at slow_hot_low, the trim window, which ends the search at code 63, and an amplitude of 84.4 mV.
+The crossings of the specification's ranges are in doc/crossings.md (`make crossings` on this netlist; every run gave figures). Two rows miss there, each at one crossing, and both are on the pending list:
+- the envelope's overshoot, 20.9% at ss_low_rc_hot (101.5% with the old loop);
+- the frequency at code 63, 100.19 kHz at slow_hot_low, where the search still ends inside the window, at code 62 with 99.76 kHz.
 
 The shortest bench of each block gives these figures at tt (`signoff sim signoff/imagquad.toml BENCH --corner tt`, one bench at a time on this revision; vdta_dc and vdta_ac simulate the drawn core as extracted by Magic, the other benches their blocks' schematics):
 

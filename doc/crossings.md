@@ -1,6 +1,6 @@
 # Crossings
 
-Written by `make crossings` (scripts/crossings.py) on 2026-12-25 17:21 UTC at revision 6af6db5. Each bench ran once, with no mismatch, at each crossing of the specification's ranges below, on the netlists that signoff/imagquad.toml lists (the drawn core as extracted). The rows of the configuration that these benches feed are judged by `signoff sim` at each crossing, in its own table below the figures. A run that gave no figures is marked failed.
+Written by `make crossings` (scripts/crossings.py) on 2026-12-26 06:16 UTC at revision 62cb6bf-dirty. Each bench ran once, with no mismatch, at each crossing of the specification's ranges below, on the netlists that signoff/imagquad.toml lists (the drawn core as extracted). The rows of the configuration that these benches feed are judged by `signoff sim` at each crossing, in its own table below the figures. A run that gave no figures is marked failed.
 
 | crossing | process | vdd (V) | temp (C) | R and C | what it crosses |
 |---|---|---|---|---|---|
@@ -134,58 +134,58 @@ Written by `make crossings` (scripts/crossings.py) on 2026-12-25 17:21 UTC at re
 | figure | slow_cold | fast_hot_low | slow_hot_low | fast_cold_high | ss_low_rc_cold | ss_low_rc_hot | ff_high_rc_cold | ff_high_rc_hot |
 |---|---|---|---|---|---|---|---|---|
 | vcm_avg | 0.81 | 0.81 | 0.81 | 0.99 | 0.81 | 0.81 | 0.99 | 0.99 |
-| vi_max | 0.9068 | 0.9074 | 0.9067 | 1.087 | 0.9074 | 0.9074 | 1.087 | 1.087 |
-| vpk_avg | 0.9067 | 0.9076 | 0.9068 | 1.088 | 0.9074 | 0.9074 | 1.088 | 1.088 |
-| idd_avg | -5.29e-07 | -7.953e-07 | -5.514e-07 | -7.226e-07 | -5.263e-07 | -5.481e-07 | -7.31e-07 | -1.295e-06 |
-| vpk_mv | 96.7 | 97.59 | 96.77 | 98.35 | 97.41 | 97.46 | 97.65 | 97.8 |
-| peak_mv | 96.76 | 97.46 | 96.76 | 97.48 | 97.46 | 97.46 | 96.79 | 96.8 |
-| err_mv | -0.0612 | 0.1297 | 0.0051 | 0.862 | -0.0562 | 0.0022 | 0.855 | 1.005 |
-| idd_ua | 0.529 | 0.7953 | 0.5514 | 0.7226 | 0.5263 | 0.5481 | 0.731 | 1.295 |
-| vi_min | 0.7134 | 0.7127 | 0.7134 | 0.8927 | 0.7126 | 0.7127 | 0.8934 | 0.8934 |
-| vpn_avg | 0.7138 | 0.7131 | 0.7139 | 0.8933 | 0.7131 | 0.7132 | 0.8939 | 0.8941 |
-| vpn_mv | 96.22 | 96.91 | 96.13 | 96.72 | 96.88 | 96.8 | 96.05 | 95.85 |
-| peakn_mv | 96.64 | 97.34 | 96.62 | 97.31 | 97.36 | 97.35 | 96.58 | 96.57 |
-| errn_mv | -0.41 | -0.4283 | -0.488 | -0.5926 | -0.4768 | -0.5439 | -0.5285 | -0.7179 |
+| vi_max | 0.9067 | 0.9074 | 0.9067 | 1.087 | 0.9074 | 0.9074 | 1.087 | 1.087 |
+| vpk_avg | 0.9067 | 0.9074 | 0.9067 | 1.087 | 0.9074 | 0.9073 | 1.087 | 1.087 |
+| idd_avg | -5.29e-07 | -7.953e-07 | -5.514e-07 | -7.183e-07 | -5.263e-07 | -5.487e-07 | -7.304e-07 | -1.295e-06 |
+| vpk_mv | 96.68 | 97.4 | 96.68 | 97.37 | 97.39 | 97.31 | 96.77 | 96.58 |
+| peak_mv | 96.76 | 97.45 | 96.75 | 97.47 | 97.46 | 97.45 | 96.78 | 96.78 |
+| err_mv | -0.0771 | -0.0555 | -0.0769 | -0.097 | -0.068 | -0.1398 | -0.008 | -0.194 |
+| idd_ua | 0.529 | 0.7953 | 0.5514 | 0.7184 | 0.5263 | 0.5487 | 0.7304 | 1.295 |
+| vi_min | 0.7134 | 0.7127 | 0.7134 | 0.8927 | 0.7126 | 0.7126 | 0.8934 | 0.8934 |
+| vpn_avg | 0.7138 | 0.7131 | 0.7138 | 0.8931 | 0.7131 | 0.7132 | 0.8938 | 0.8939 |
+| vpn_mv | 96.22 | 96.91 | 96.14 | 96.87 | 96.87 | 96.78 | 96.22 | 96.05 |
+| peakn_mv | 96.64 | 97.35 | 96.63 | 97.33 | 97.36 | 97.35 | 96.6 | 96.6 |
+| errn_mv | -0.4152 | -0.4334 | -0.4861 | -0.4561 | -0.4947 | -0.5657 | -0.3872 | -0.5465 |
 | t_close | 8.067e-05 | 8.052e-05 | 8.065e-05 | 8.059e-05 | 8.054e-05 | 8.053e-05 | 8.074e-05 | 8.078e-05 |
-| d_before | -0.002979 | -0.002377 | -0.002982 | -0.002315 | -0.00239 | -0.002388 | -0.002873 | -0.002835 |
-| d_after | -0.002777 | -0.002292 | -0.002794 | -0.002199 | -0.002279 | -0.002288 | -0.002643 | -0.002596 |
+| d_before | -0.002983 | -0.002384 | -0.00299 | -0.00233 | -0.002393 | -0.002394 | -0.002893 | -0.002861 |
+| d_after | -0.00278 | -0.0023 | -0.002802 | -0.002222 | -0.002282 | -0.002293 | -0.002671 | -0.002632 |
 | t_closen | 8.567e-05 | 8.552e-05 | 8.565e-05 | 8.559e-05 | 8.554e-05 | 8.553e-05 | 8.574e-05 | 8.578e-05 |
-| dn_before | 0.003137 | 0.002546 | 0.003153 | 0.002544 | 0.00251 | 0.002526 | 0.003149 | 0.003143 |
-| dn_after | 0.002956 | 0.002416 | 0.002952 | 0.002386 | 0.002402 | 0.002407 | 0.002878 | 0.002851 |
-| vi_step_mv | 0.2025 | 0.08486 | 0.1884 | 0.1152 | 0.1109 | 0.1004 | 0.2294 | 0.2397 |
-| vi_stepn_mv | -0.1803 | -0.1306 | -0.2011 | -0.1589 | -0.1079 | -0.1185 | -0.2708 | -0.2924 |
+| dn_before | 0.003134 | 0.00254 | 0.003146 | 0.002527 | 0.002507 | 0.002521 | 0.003127 | 0.003114 |
+| dn_after | 0.002954 | 0.002409 | 0.002945 | 0.002368 | 0.0024 | 0.002402 | 0.002855 | 0.002821 |
+| vi_step_mv | 0.2024 | 0.0837 | 0.1879 | 0.1079 | 0.1109 | 0.1008 | 0.2216 | 0.2288 |
+| vi_stepn_mv | -0.1802 | -0.1306 | -0.201 | -0.1595 | -0.1078 | -0.1186 | -0.2716 | -0.2936 |
 
 ## agc_ota_ac
 
 | figure | slow_cold | fast_hot_low | slow_hot_low | fast_cold_high | ss_low_rc_cold | ss_low_rc_hot | ff_high_rc_cold | ff_high_rc_hot |
 |---|---|---|---|---|---|---|---|---|
-| vctrl0_v | 0.9068 | 0.7723 | 0.8727 | 0.8227 | 0.8252 | 0.7864 | 0.914 | 0.879 |
-| kl_at | 3.693e-06 | 4.547e-06 | 3.352e-06 | 5.01e-06 | 5.488e-06 | 4.955e-06 | 3.34e-06 | 3.046e-06 |
-| kl_us_per_v | 3.693 | 4.547 | 3.352 | 5.01 | 5.488 | 4.955 | 3.34 | 3.046 |
-| vctrl_run_v | 0.9066 | 0.7724 | 0.8727 | 0.8229 | 0.8251 | 0.7865 | 0.9141 | 0.8793 |
-| gain_db_3k | 5.873 | 7.139 | 6.878 | 7.206 | 6.154 | 7.144 | 6.882 | 7.95 |
-| phase_deg_3k | -10.85 | -10.11 | -8.428 | -12.72 | -13.08 | -10.08 | -10.67 | -8.068 |
-| fz | 520.6 | 471.8 | 385.6 | 611.9 | 640.2 | 471.2 | 505.9 | 361.2 |
-| fz_khz | 0.5206 | 0.4718 | 0.3856 | 0.6119 | 0.6402 | 0.4712 | 0.506 | 0.3612 |
-| fc | 2387 | 3359 | 2421 | 4512 | 3603 | 3656 | 2938 | 3026 |
-| lph_c | -111.8 | -111.3 | -108.7 | -115.5 | -114.2 | -111.8 | -111.4 | -108.9 |
-| fc_khz | 2.387 | 3.359 | 2.421 | 4.512 | 3.603 | 3.656 | 2.938 | 3.026 |
-| pm_deg | 68.25 | 68.65 | 71.28 | 64.5 | 65.76 | 68.16 | 68.56 | 71.09 |
+| vctrl0_v | 0.8993 | 0.7658 | 0.8647 | 0.8164 | 0.8194 | 0.7802 | 0.9058 | 0.8703 |
+| kl_at | 3.691e-06 | 4.54e-06 | 3.347e-06 | 5.006e-06 | 5.481e-06 | 4.946e-06 | 3.339e-06 | 3.043e-06 |
+| kl_us_per_v | 3.691 | 4.54 | 3.347 | 5.006 | 5.481 | 4.946 | 3.339 | 3.043 |
+| vctrl_run_v | 0.8991 | 0.7658 | 0.8646 | 0.8165 | 0.8192 | 0.7801 | 0.9058 | 0.8705 |
+| gain_db_3k | 15.34 | 13.41 | 15.04 | 14.19 | 13.45 | 13.06 | 16.04 | 15.72 |
+| phase_deg_3k | -12.7 | -16.75 | -11.1 | -19.49 | -20.03 | -17.57 | -12.4 | -10.72 |
+| fz | 613.8 | 829.3 | 526.6 | 966.5 | 1031 | 885.1 | 576.8 | 489.2 |
+| fz_khz | 0.6138 | 0.8293 | 0.5266 | 0.9665 | 1.031 | 0.8851 | 0.5768 | 0.4892 |
+| fc | 6885 | 6670 | 6067 | 9624 | 7936 | 6951 | 8239 | 7282 |
+| lph_c | -121.3 | -122.4 | -118.1 | -131.9 | -127.3 | -123.5 | -125.2 | -121.5 |
+| fc_khz | 6.885 | 6.67 | 6.067 | 9.624 | 7.936 | 6.951 | 8.239 | 7.282 |
+| pm_deg | 58.72 | 57.63 | 61.9 | 48.12 | 52.7 | 56.47 | 54.81 | 58.48 |
 
 ## loss_excess_dc
 
 | figure | slow_cold | fast_hot_low | slow_hot_low | fast_cold_high | ss_low_rc_cold | ss_low_rc_hot | ff_high_rc_cold | ff_high_rc_hot |
 |---|---|---|---|---|---|---|---|---|
-| vctrl0_v | 0.9093 | 0.7746 | 0.8754 | 0.825 | 0.8272 | 0.7886 | 0.9168 | 0.8821 |
+| vctrl0_v | 0.909 | 0.7746 | 0.8753 | 0.8251 | 0.827 | 0.7885 | 0.9169 | 0.8822 |
 | gx_us | 0.9876 | 1.068 | 0.9431 | 1.164 | 1.156 | 1.101 | 0.9877 | 0.9337 |
 | ix_ua | 0.3691 | 0.3883 | 0.3765 | 0.3871 | 0.3691 | 0.3765 | 0.3871 | 0.4096 |
-| ia_preset_ua | 3.272 | 3.358 | 3.327 | 3.422 | 3.274 | 3.33 | 3.42 | 3.471 |
-| ia_run_ua | 0.3224 | 0.3621 | 0.3294 | 0.3403 | 0.3224 | 0.3294 | 0.3403 | 0.4028 |
+| ia_preset_ua | 5.275 | 5.4 | 5.365 | 5.515 | 5.279 | 5.369 | 5.511 | 5.575 |
+| ia_run_ua | 1.081 | 1.138 | 1.101 | 1.132 | 1.081 | 1.102 | 1.132 | 1.202 |
 | gl_min_us | 0.01646 | 0.1709 | 0.08624 | 0.04827 | 0.01947 | 0.1078 | 0.03946 | 0.136 |
 | gl_max_us | 1.834 | 2.676 | 1.855 | 2.66 | 2.702 | 2.739 | 1.792 | 1.804 |
-| gl_preset_us | 1.498 | 1.631 | 1.434 | 1.778 | 1.744 | 1.669 | 1.514 | 1.442 |
+| gl_preset_us | 1.497 | 1.631 | 1.434 | 1.779 | 1.743 | 1.669 | 1.514 | 1.443 |
 | kl_us_per_v | 3.694 | 4.55 | 3.353 | 5.012 | 5.49 | 4.958 | 3.341 | 3.047 |
-| il_preset_ua | 1.484 | 1.557 | 1.521 | 1.599 | 1.488 | 1.526 | 1.592 | 1.631 |
+| il_preset_ua | 1.483 | 1.557 | 1.521 | 1.599 | 1.487 | 1.526 | 1.592 | 1.631 |
 | il_max_ua | 1.757 | 2.368 | 1.881 | 2.265 | 2.168 | 2.324 | 1.834 | 1.959 |
 | ratio_max | 1.857 | 2.506 | 1.967 | 2.286 | 2.338 | 2.487 | 1.815 | 1.932 |
 
@@ -193,34 +193,34 @@ Written by `make crossings` (scripts/crossings.py) on 2026-12-25 17:21 UTC at re
 
 | figure | slow_cold | fast_hot_low | slow_hot_low | fast_cold_high | ss_low_rc_cold | ss_low_rc_hot | ff_high_rc_cold | ff_high_rc_hot |
 |---|---|---|---|---|---|---|---|---|
-| t0a | 0.0001925 | 0.0001871 | 0.0001965 | 0.0001809 | 0.0001851 | 0.000189 | 0.0001932 | 0.0001879 |
-| t0b | 0.000329 | 0.000291 | 0.000337 | 0.0002703 | 0.0002869 | 0.0002941 | 0.0003149 | 0.0003197 |
-| f_code0_khz | 58.6 | 76.99 | 56.9 | 89.53 | 78.61 | 76.11 | 65.75 | 60.68 |
-| t32a | 0.0001882 | 0.0001855 | 0.0001805 | 0.000185 | 0.0001805 | 0.0001853 | 0.0001884 | 0.0001867 |
-| t32b | 0.0002836 | 0.0002584 | 0.0002793 | 0.0002478 | 0.0002493 | 0.0002566 | 0.0002758 | 0.0002809 |
-| f_code32_khz | 83.87 | 109.8 | 80.97 | 127.4 | 116.4 | 112.2 | 91.56 | 84.95 |
-| t63a | 0.0001825 | 0.0001843 | 0.0001874 | 0.0001816 | 0.000186 | 0.000183 | 0.0001832 | 0.0001828 |
-| t63b | 0.0002594 | 0.0002438 | 0.0002673 | 0.0002331 | 0.0002432 | 0.0002415 | 0.0002547 | 0.0002598 |
-| f_code63_khz | 104 | 134.4 | 100.1 | 155.4 | 139.8 | 136.8 | 111.8 | 103.9 |
+| t0a | 0.0001921 | 0.0001874 | 0.0001963 | 0.0001822 | 0.0001858 | 0.0001899 | 0.0001928 | 0.0001877 |
+| t0b | 0.0003276 | 0.0002919 | 0.0003363 | 0.0002732 | 0.0002889 | 0.0002965 | 0.0003136 | 0.0003191 |
+| f_code0_khz | 59.04 | 76.6 | 57.16 | 87.95 | 77.59 | 75.08 | 66.24 | 60.86 |
+| t32a | 0.0001881 | 0.0001855 | 0.0001804 | 0.0001868 | 0.000182 | 0.0001869 | 0.0001883 | 0.0001866 |
+| t32b | 0.0002832 | 0.0002585 | 0.000279 | 0.0002513 | 0.0002531 | 0.0002608 | 0.0002754 | 0.0002807 |
+| f_code32_khz | 84.14 | 109.6 | 81.11 | 124 | 112.5 | 108.2 | 91.81 | 84.99 |
+| t63a | 0.0001825 | 0.0001837 | 0.0001874 | 0.0001827 | 0.0001861 | 0.0001839 | 0.0001831 | 0.0001828 |
+| t63b | 0.0002593 | 0.0002426 | 0.0002672 | 0.0002351 | 0.000243 | 0.0002431 | 0.0002547 | 0.0002598 |
+| f_code63_khz | 104.2 | 135.6 | 100.2 | 152.8 | 140.7 | 135.1 | 111.8 | 103.9 |
 
 ## system
 
 | figure | slow_cold | fast_hot_low | slow_hot_low | fast_cold_high | ss_low_rc_cold | ss_low_rc_hot | ff_high_rc_cold | ff_high_rc_hot |
 |---|---|---|---|---|---|---|---|---|
-| trim_code | 56 | 22 | 63 | 10 | failed | 24 | 44 | 56 |
-| trim_fail | 0 | 0 | 0 | 0 | failed | 0 | 0 | 0 |
-| f_first_count_khz | 83.87 | 109.7 | 80.97 | 127.3 | failed | 111.2 | 91.57 | 84.94 |
-| trim_done_us | 1075 | 1025 | - | 981.2 | failed | 1014 | 1051 | 1072 |
-| freq_khz | 100.1 | 99.95 | 100.2 | 99.8 | failed | 100.2 | 100.1 | 99.94 |
-| phase_deg | 89.29 | 90.63 | 89.35 | 90.65 | failed | 90.82 | 89.15 | 89.19 |
-| amp_mv | 89.07 | 89.96 | 84.39 | 108.5 | failed | 89.56 | 102.7 | 96.96 |
-| vq_amp_mv | 88.28 | 89.34 | 83.58 | 108 | failed | 89.01 | 101.8 | 96.05 |
-| thd_pct | 0.2237 | 0.8894 | 0.1916 | 0.4349 | failed | 0.2522 | 0.2799 | 0.5587 |
-| h2_mv | 0.1781 | 0.7966 | 0.1544 | 0.2454 | failed | 0.1676 | 0.24 | 0.5397 |
-| h3_mv | 0.08814 | 0.07301 | 0.04677 | 0.4024 | failed | 0.1512 | 0.1569 | 0.04254 |
-| idd_ua | 29.42 | 27.84 | 30.7 | 27.02 | failed | 27.37 | 29.81 | 32.93 |
-| t90_us | 41.85 | 71.84 | 41.86 | 41.88 | failed | 81.51 | 41.84 | 41.79 |
-| env_overshoot_pct | 11.06 | 56.43 | 16.17 | 58.84 | failed | 101.5 | 14.14 | 17.75 |
+| trim_code | 56 | 22 | 62 | 10 | 20 | 24 | 44 | 56 |
+| trim_fail | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| f_first_count_khz | 84.05 | 109.6 | 81.09 | 124.3 | 112.7 | 108.4 | 91.72 | 84.99 |
+| trim_done_us | 1073 | 1026 | 1104 | 984.2 | 1008 | 1020 | 1048 | 1072 |
+| freq_khz | 100.2 | 99.96 | 99.76 | 99.86 | 99.94 | 100.2 | 100.3 | 99.96 |
+| phase_deg | 89.33 | 90.62 | 89.38 | 90.67 | 90.69 | 90.83 | 89.19 | 89.2 |
+| amp_mv | 91.9 | 90.65 | 90.03 | 109.4 | 92.31 | 90.78 | 108.4 | 106.2 |
+| vq_amp_mv | 91.09 | 90.03 | 89.17 | 108.8 | 91.85 | 90.22 | 107.5 | 105.2 |
+| thd_pct | 0.2214 | 0.9023 | 0.204 | 0.4394 | 0.3343 | 0.2594 | 0.2884 | 0.6184 |
+| h2_mv | 0.1759 | 0.8144 | 0.1729 | 0.2423 | 0.1829 | 0.1734 | 0.2478 | 0.6539 |
+| h3_mv | 0.1008 | 0.0744 | 0.06094 | 0.4143 | 0.248 | 0.159 | 0.1893 | 0.06098 |
+| idd_ua | 30.21 | 28.68 | 31.46 | 27.79 | 27.19 | 28.11 | 30.7 | 33.71 |
+| t90_us | 41.78 | 41.84 | 41.87 | 41.87 | 41.92 | 41.88 | 41.79 | 41.88 |
+| env_overshoot_pct | 1.718 | 17.26 | 2.315 | 12.99 | 14.12 | 20.88 | 1.841 | 5.483 |
 
 ## Rows at the crossings
 
@@ -228,20 +228,20 @@ The table of `signoff sim` over the crossings, as it wrote it (a row's Where nam
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| enable to trim done, whole circuit with its trim logic, final code inside 1 to 62 | at most 1200 |  | us |  |  |  | not measured |
-| enable to trim done, whole circuit with its trim logic, final code inside 1 to 62 | at most 1200 |  | us |  |  |  | not measured |
-| in-phase output after trim; extracted core | at least 98, at most 102 |  | kHz |  |  |  | not measured |
-| lag of the quadrature output's fundamental behind the in-phase output's; extracted core | at least 87, at most 93 |  | deg |  |  |  | not measured |
-| peak of the in-phase output's fundamental | at least 85, at most 115 |  | mV |  |  |  | not measured |
-| in-phase output at its regulated amplitude | at most 2 |  | % |  |  |  | not measured |
-| stretch goal | at most 1 |  | % |  |  |  | not measured (stretch) |
-| enable to 90% of the settled in-phase amplitude, at the trimmed code | at most 500 |  | us |  |  |  | not measured |
-| mean VDD current while running after trim | at most 50 |  | uA |  |  |  | not measured |
-| overshoot of the in-phase envelope over its settled value after start-up; 20% is a phase margin of about 50 degrees | at most 20 |  | % |  |  |  | not measured |
-| frequency at code 0 lies below the trim window | at most 98 | 89.531 | kHz | fast_cold_high | 56.901 | 89.531 | met on the schematic |
-| frequency at code 63 lies above the trim window | at least 102 | 100.11 | kHz | slow_hot_low | 100.11 | 155.41 | missed on the schematic |
-| reported only: frequency at the reset code, whose corners give the untrimmed spread | no limit | 83.868 | kHz | slow_cold | 80.965 | 127.37 | measured on the schematic (stretch) |
+| enable to trim done, whole circuit with its trim logic, final code inside 1 to 62 | at most 1200 | 1104.3 | us | slow_hot_low | 984.2 | 1104.3 | met on the schematic |
+| enable to trim done, whole circuit with its trim logic, final code inside 1 to 62 | at most 1200 | 1104.3 | us | slow_hot_low | 984.2 | 1104.3 | met on the schematic |
+| in-phase output after trim; extracted core | at least 98, at most 102 | 100.28 | kHz | ff_high_rc_cold | 99.759 | 100.28 | met on the schematic |
+| lag of the quadrature output's fundamental behind the in-phase output's; extracted core | at least 87, at most 93 | 90.825 | deg | ss_low_rc_hot | 89.186 | 90.825 | met on the schematic |
+| peak of the in-phase output's fundamental | at least 85, at most 115 | 90.034 | mV | slow_hot_low | 90.034 | 109.37 | met on the schematic |
+| in-phase output at its regulated amplitude | at most 2 | 0.90226 | % | fast_hot_low | 0.20397 | 0.90226 | met on the schematic |
+| stretch goal | at most 1 | 0.90226 | % | fast_hot_low | 0.20397 | 0.90226 | met on the schematic (stretch) |
+| enable to 90% of the settled in-phase amplitude, at the trimmed code | at most 500 | 41.917 | us | ss_low_rc_cold | 41.78 | 41.917 | met on the schematic |
+| mean VDD current while running after trim | at most 50 | 33.707 | uA | ff_high_rc_hot | 27.188 | 33.707 | met on the schematic |
+| overshoot of the in-phase envelope over its settled value after start-up; 20% is a phase margin of about 50 degrees | at most 20 | 20.883 | % | ss_low_rc_hot | 1.7182 | 20.883 | missed on the schematic |
+| frequency at code 0 lies below the trim window | at most 98 | 87.948 | kHz | fast_cold_high | 57.162 | 87.948 | met on the schematic |
+| frequency at code 63 lies above the trim window | at least 102 | 100.19 | kHz | slow_hot_low | 100.19 | 152.75 | missed on the schematic |
+| reported only: frequency at the reset code, whose corners give the untrimmed spread | no limit | 84.139 | kHz | slow_cold | 81.11 | 124.05 | measured on the schematic (stretch) |
 
 ## Failed runs
 
-- system at ss_low_rc_cold: no figures (see build/crossings/sim.log)
+Every run gave figures.

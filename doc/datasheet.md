@@ -68,24 +68,24 @@ The figures below are at the trimmed code, with 2 pF at `vi` and 1 pF at `vq`. M
 
 Sources of the figures:
 - **Corners, mismatch and model:** `signoff sim signoff/imagquad.toml system amp_step model range --corner tt,slow,fast --samples 0` and `signoff sim signoff/imagquad.toml system --corner slow --samples 10` on this netlist. These are the decks and fixed seeds of the sign-off run. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic.
-- **Crossings:** the last column gives the range over the crossings from `make crossings` at revision 6af6db5 (doc/crossings.md). That run had the old amplitude loop, and came before the system bench gave every clock edge of the logic its own time point. It was not run again on this netlist, so its amplitude-loop figures (overshoot, start-up, amplitude) describe the old loop. The system bench at ss_low_rc_cold gave no figures there, because ngspice's co-simulation with Icarus reported a time reversal.
+- **Crossings:** the last column gives the range over the eight crossings from `make crossings` on this netlist (doc/crossings.md), in which every run gave figures.
 
-| Parameter | Limit | Minimum | Typical (tt) | Maximum | Where the extremes lie | Crossings, old loop (6af6db5) |
+| Parameter | Limit | Minimum | Typical (tt) | Maximum | Where the extremes lie | Over the crossings |
 |---|---|---|---|---|---|---|
-| Frequency after trim (kHz) | 98 to 102 | 99.73 | 100.01 | 100.53 | slow samples 4 and 2 | 99.80 to 100.2 |
-| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.16 | 89.87 | 90.64 | slow sample 8, fast | 89.15 to 90.82 |
-| Amplitude of `vi` (mV peak) | 85 to 115 | 90.12 | 100.77 | 107.90 | slow sample 8, fast | 84.39 (missed) to 108.5 |
-| Amplitude of `vq` (mV peak) | | 86.95 | 100.04 | 107.21 | slow sample 8, fast | 83.58 to 108.0 |
-| THD of `vi` (%) | at most 2 | 0.16 | 0.30 | 0.89 | slow sample 2, fast | 0.19 to 0.89 |
-| Start-up to 90% amplitude at the trimmed code (us) | at most 500 | 40.8 | 41.9 | 41.9 | slow sample 6, fast | 41.8 to 81.5 |
-| Enable to `done` (us) | at most 1200 | 1000 | 1158 | 1158 | fast, tt | 981 to 1075 (no `done` at slow_hot_low, missed) |
-| Supply current after trim (uA) | at most 50 at tt | 29.0 | 29.0 | 30.8 | tt, slow sample 7 | 27.0 to 32.9 |
-| Envelope overshoot after start-up (%) | at most 20 | 0.7 | 2.4 | 15.5 | slow sample 1, fast | 11.1 to 101.5 (missed) |
+| Frequency after trim (kHz) | 98 to 102 | 99.73 | 100.01 | 100.53 | slow samples 4 and 2 | 99.76 to 100.3 |
+| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.16 | 89.87 | 90.64 | slow sample 8, fast | 89.19 to 90.83 |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 90.12 | 100.77 | 107.90 | slow sample 8, fast | 90.03 to 109.4 |
+| Amplitude of `vq` (mV peak) | | 86.95 | 100.04 | 107.21 | slow sample 8, fast | 89.17 to 108.8 |
+| THD of `vi` (%) | at most 2 | 0.16 | 0.30 | 0.89 | slow sample 2, fast | 0.20 to 0.90 |
+| Start-up to 90% amplitude at the trimmed code (us) | at most 500 | 40.8 | 41.9 | 41.9 | slow sample 6, fast | 41.8 to 41.9 |
+| Enable to `done` (us) | at most 1200 | 1000 | 1158 | 1158 | fast, tt | 984 to 1104 |
+| Supply current after trim (uA) | at most 50 at tt | 29.0 | 29.0 | 30.8 | tt, slow sample 7 | 27.2 to 33.7 |
+| Envelope overshoot after start-up (%) | at most 20 | 0.7 | 2.4 | 15.5 | slow sample 1, fast | 1.7 to 20.9 (missed at ss_low_rc_hot) |
 | Amplitude loop margin from a kick (deg) | at least 50 | 63.2 | 63.2 | 67.2 | tt, slow | not run |
-| Final trim code | 1 to 62 | 18 | 32 | 60 | fast, slow sample 5 | 10 to 63 (missed) |
-| Frequency at code 32, untrimmed (kHz) | | 84.14 | 99.96 | 113.87 | slow, fast | 80.97 to 127.4 |
-| Frequency at code 0 (kHz) | at most 98 | 59.04 | 70.64 | 80.20 | slow, fast | 56.9 to 89.53 |
-| Frequency at code 63 (kHz) | at least 102 | 104.17 | 123.30 | 140.66 | slow, fast | 100.1 (missed) to 155.4 |
+| Final trim code | 1 to 62 | 18 | 32 | 60 | fast, slow sample 5 | 10 to 62 |
+| Frequency at code 32, untrimmed (kHz) | | 84.14 | 99.96 | 113.87 | slow, fast | 81.11 to 124.0 |
+| Frequency at code 0 (kHz) | at most 98 | 59.04 | 70.64 | 80.20 | slow, fast | 57.16 to 87.95 |
+| Frequency at code 63 (kHz) | at least 102 | 104.17 | 123.30 | 140.66 | slow, fast | 100.2 (missed at slow_hot_low) to 152.8 |
 | Largest frequency step between codes (%, model) | at most 1.5 | 1.44 | 1.44 | 1.47 | tt, slow, both between codes 0 and 1 | not run |
 | Model against transistors at codes 0, 32 and 63 (%) | at most 3 | 0.06 | 0.06 | 0.56 | tt, slow | not run |
 
@@ -100,7 +100,7 @@ A figure marked missed is outside the specification's limit and is on the projec
 
 ## Curves
 
-The curves are drawn by `make plots PLOT_RUN=...` from the `signoff sim` run of the three corners named above (this netlist) and from doc/crossings.md (revision 6af6db5, the old amplitude loop).
+The curves are drawn by `make plots PLOT_RUN=...` from the sign-off run of `.ci/run` on a clean clone at revision 745782e (the same figures as the `signoff sim` runs named above) and from doc/crossings.md.
 
 Frequency against code at the three corners, from the model (lines) and from the transistor range bench at codes 0, 32 and 63 (points):
 
@@ -114,7 +114,7 @@ The envelope of `vi` from enable, with the trial codes of the search, at tt (sam
 
 ![start-up and search at tt](startup_trim_tt.png)
 
-Amplitude and THD of `vi` at the corners (`signoff sim` run, this netlist) and the crossings (`make crossings` at revision 6af6db5, old amplitude loop), with the specification's limits:
+Amplitude and THD of `vi` at the corners (sign-off run) and the crossings (`make crossings`), with the specification's limits:
 
 ![amplitude and THD](amplitude_thd.png)
 

@@ -243,6 +243,10 @@ Over the ten slow mismatch samples (`signoff sim signoff/imagquad.toml system --
 
 The rows amp_loop_stability, amp_disturbance, amp_kick, amplitude_mismatch and amp_loop_mismatch are met in these runs, and left the pending list.
 
+`make crossings` on the same netlist gave figures at every crossing (doc/crossings.md):
+- `env_overshoot_pct` read 1.7 to 20.9%, against 11.1 to 101.5% with the old loop.
+- The one miss is ss_low_rc_hot, at 20.9%. It has slow transistors, low R and C, and 70 C, so the code-32 frequency (108.2 kHz) and the core's excess phase are both high there. It is on the pending list.
+
 The faster integrator also changes the loop's large-signal recovery: it now slews at 37.5 nA into 19 pF, about 2 mV/us. `make mode-changes` (doc/mode_changes.md) was not run again on this netlist, so its figures are those of the old loop.
 
 ## Co-simulation time reversal
