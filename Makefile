@@ -78,9 +78,23 @@ $(LOGIC_DIR)/trim_reset_tb.vvp: $(RTL) tests/trim_reset_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $(RTL) tests/trim_reset_tb.sv
 
-# sign-off of every configuration, whole
+# Sign off every configuration, whole. The first runs in the foreground and the others beside it,
+# each printed when it ends, because the drawn core's run takes under a minute of the first's hour.
+FIRST_CONFIG := $(firstword $(CONFIGS))
+OTHER_CONFIGS := $(wordlist 2,$(words $(CONFIGS)),$(CONFIGS))
 signoff: all
-	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@mkdir -p build/signoff-logs && rm -f build/signoff-logs/*.status
+	@for config in $(OTHER_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( $(SIGNOFF) run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status ) & \
+	done; \
+	echo "signoff run $(FIRST_CONFIG)"; $(SIGNOFF) run $(FIRST_CONFIG); status=$$?; wait; \
+	for config in $(OTHER_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config"; cat build/signoff-logs/$$name.log; \
+	    test "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 ci: all test signoff
 

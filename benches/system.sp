@@ -29,9 +29,10 @@ rref iref_n 0 200meg
 vref iref_n iref 0
 
 * bench drivers with their own source resistance and edges
-* The 1 MHz reference is a sine that the input buffer squares. A pulse source would
-* force the time step back to its minimum at each of its four corners every microsecond.
-vclk clk_s 0 sin({vdd/2} {vdd/2} 1meg 0.25u)
+* Only the logic reads the 1 MHz clock, so it comes from a digital oscillator below. An analog
+* clock's edges would force short time steps twice a microsecond. The clock's kit buffer stays,
+* on a static input, so that every kit device keeps its mismatch draw.
+vclk clk_s 0 0
 rclk clk_s clk_p 1k
 vrst rst_s 0 pwl(0 0 5u 0 5.01u {vdd})
 rrst rst_s rst_p 1k
@@ -48,8 +49,11 @@ xbkeep keep_p 0 0 vddd vddd keep_b sky130_fd_sc_hd__buf_2
 xbsq sq 0 0 vddd vddd sq_b sky130_fd_sc_hd__buf_2
 
 * trim logic in Icarus
-abridge_in [clk_b rst_b en keep_b sq_b] [d_clk d_rst_n d_en d_keep d_sq] to_logic
+abridge_in [rst_b en keep_b sq_b] [d_rst_n d_en d_keep d_sq] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
+vclock clock_control 0 0
+aclock clock_control d_clk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[1meg 1meg] duty_cycle=0.5 init_phase=90 rise_delay=1n fall_delay=1n
 atrim [d_clk d_rst_n d_en d_keep d_sq] [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_fail d_run] trim
 .model trim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/imagquad_trim.vvp"]
 abridge_out [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_fail d_run] [l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_done l_fail l_run] to_cells
@@ -86,6 +90,10 @@ xload_vq1 0 vq 0 0 sky130_fd_pr__nfet_01v8 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps
 
 .control
 set num_threads=1
+* Keep ngspice's own trtol of 7. Any XSPICE device would cut it to 1 for the whole circuit, which
+* nearly doubles the Newton iterations of this deck and moves none of its figures by more than a
+* tenth of its margin (see the design notes).
+set xtrtol=7
 save v(vi) v(vq) v(xdut.vcm) v(en) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vidd)
 * Keep the step at 100 ns or less. At 200 ns the envelope jumps at the fast corner (see the
 * design notes).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation. A second review of the plan followed, also by reading. The first circuit was then reviewed with its runs, the plan for the drawn core and the remaining work by reading, and the peak-to-peak detector by reading against the specification and the plan alone. Each finding below names its failing case, its severity, the fix and the run that covers it. Where no run covers a finding yet, the table says so.
+The plan was reviewed before any design work by reading and hand calculation. A second review of the plan followed, also by reading. The first circuit was then reviewed with its runs, the plan for the drawn core and the remaining work by reading, and the peak-to-peak detector by reading against the specification and the plan alone. The drawn core, the model and the logic were reviewed with their runs and with runs outside the CI set, and the plan for cheaper CI and the held-out repairs by reading. Each finding below names its failing case, its severity, the fix and the run that covers it. Where no run covers a finding yet, the table says so.
 
 First review
 ------------
@@ -176,13 +176,96 @@ The second detector and the differential-difference OTA were read against the sp
      - Severity
      - Fix
      - Covered by
-   * - D1
+   * - PD1
      - At ss, 0 C and 1.62 V the negative detector's p-type low-Vt switches sit near 0.72 V with their n-well at ``vdd``. A hand estimate of the body effect put their threshold about 0.2 V above the gate drive, so the first stage would stop tracking ``vi`` about 50 mV above its trough and the loop would raise the amplitude toward 140 mV.
      - high
      - No change. The detector bench at slow reads ``errn_mv`` -0.39 (and -0.78 at fast), so the switches conduct there in the kit's models, far more than the estimate assumed. The finding stays open for the crossings that lower the gate drive further (slow and hot at 1.62 V).
      - ``peak_detector`` bench at every crossing (doc/crossings.md); rows amplitude and amplitude_mismatch at slow.
-   * - D2
+   * - PD2
      - The negative detector's first stage was held at ``vaml`` while ``run`` was low, 200 mV below ``vi``'s preset, so closing its track switch after ``run`` rose would pull ``vi`` down by about 2.9 mV.
      - medium
      - Each detector's first stage is held at ``vi``'s preset level, and only the second stage at its reference.
      - System ``env_overshoot_pct`` and ``t90_us`` at every corner.
+
+Review of the drawn core, the model and the logic
+--------------------------------------------------
+
+The second landing was read with its netlists, configurations, pending list, datasheet and system waveforms, and the system and range decks were also run outside the CI corners and with mismatch samples of other seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``.ci/run`` on a clean clone took 4,119 s on 8 cores and 386 CPU minutes, 77% of it in thirteen system runs. Any XSPICE device cut trtol to 1 for the whole circuit, and the logic's analog clock forced short steps twice a microsecond.
+     - high
+     - The system deck keeps trtol at 7 (``xtrtol``), and a digital oscillator drives the logic's clock, with the clock's kit buffer left on a static input. The Newton iterations fell by 38 to 50%, with every figure within a tenth of its margin at tt, at fast and on slow samples 1 and 2. The model bench runs its three transistor runs beside its block runs, and the drawn core's sign-off runs beside the main one. CI still takes longer than 30 minutes and 200 CPU minutes, so the finding stays open.
+     - Pending row ``ci_time`` with the wall and CPU time of the last clean-clone run; the levers, taken or not, with their time points, iterations and CPU time in the design notes ("CI time").
+   * - D2
+     - At fast the envelope overshoots at start-up by 22.5 and 23.7% with the configuration's own seeds 1 and 2, and by 27.1% in a held-out sample, against 20%, because the core's growth at code 32 exceeds the preset loss.
+     - high
+     - Not repaired yet. It stays open.
+     - Nothing in CI yet: the mismatch rows judge the slow corner only.
+   * - D3
+     - At ss, 1.62 V, 70 C with high R and C, code 63 gives 100.19 kHz (at least 102 is needed) and six held-out samples give 98.23 to 101.84 kHz.
+     - high
+     - Not repaired yet. It stays open.
+     - Pending row ``crossings``; ``make crossings`` (doc/crossings.md).
+   * - D4
+     - The amplitude loop's margin is read at code 32, not at the trimmed code, and never over the mismatch set.
+     - medium
+     - A kick in the system deck after the re-enable's settled span was built and run. The envelope there still drifts (by 1.0% at tt and 5.9% at fast over the 200 us before the kick), so the margin cannot be read until the start-up error of D2 is repaired, or without about 0.5 ms more in each system run. It stays open.
+     - Pending row ``amp_step_mismatch``; the runs in the design notes ("CI time: the amplitude loop's kick").
+   * - D5
+     - doc/mode_changes.md was written on the amplitude loop that has since been replaced.
+     - medium
+     - Not run again yet. It stays open.
+     - doc/mode_changes.md says which loop it was run on.
+   * - D6
+     - THD at fast reaches 1.76% with the configuration's own seed 1, set by the second harmonic (0.86 to 1.91 mV over the fast samples run).
+     - high
+     - Not repaired yet. It stays open.
+     - Nothing in CI yet: the THD row over mismatch judges the slow corner only.
+
+Review of the plan for cheaper CI and the held-out repairs
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A kick after ``done`` and before the disable lands in the window where the frequency, phase, amplitude, THD and supply current are read.
+     - high
+     - The kick that was tried came after the re-enable's settled span, and the re-enable's figures were read before it. It was not taken (see D4).
+     - The design notes ("CI time: the amplitude loop's kick").
+   * - E2
+     - Cutting the re-enable from the mismatch runs would read the start-up row at code 32 and drop half of the overshoot row.
+     - high
+     - The disable, ``keep`` and re-enable stay in every system run.
+     - Rows startup_mismatch and amp_loop_mismatch over the ten slow samples.
+   * - E3
+     - Removing or adding a kit device before the IP gives every device of the IP new mismatch draws, and a lever checked on a short copy at tt sees neither that nor a change of step control at fast.
+     - high
+     - Every kit buffer stays in place, with the clock's on a static input, and no unit is merged. Each lever was run full length at tt, at fast and on slow samples 1 and 2 before it was kept, and the trim codes and done times of all four runs stayed the same. The clock bridge on rising edges alone passed its short copy and failed the full runs, and was not taken.
+     - The runs in the design notes ("CI time: the system deck's step control").
+   * - E4
+     - Two crossings added as corners would run every row without a corner list there.
+     - high
+     - No corner is added. The window rows with ``at`` on the existing corners are not built yet, so this stays open.
+     - The configuration's three corners, unchanged.
+   * - E5
+     - A start-up deck that ends while a slowly starting envelope still rises reads no overshoot.
+     - high
+     - The start-up deck is not built yet, so this stays open.
+     - Nothing yet.

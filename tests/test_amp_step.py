@@ -114,6 +114,16 @@ class Damping(unittest.TestCase):
         with self.assertRaises(waves.MeasureError):
             amp_step.measure(wave, VDD)
 
+    def test_record_ending_before_the_swing_peaks_fails(self):
+        wave = step_wave(0.6)
+        keep = wave["time"] < KICK + 150e-6
+        with self.assertRaises(waves.MeasureError):
+            figures({name: column[keep] for name, column in wave.items()})
+
+    def test_kick_before_the_given_time_is_not_read(self):
+        with self.assertRaises(waves.MeasureError):
+            waves.kick_figures(step_wave(0.3), VDD / 2, KICK + 1e-6)
+
     def test_kick_too_early_for_a_reference_fails(self):
         wave = step_wave(0.3)
         wave["kick"] = np.where(wave["time"] >= 120e-6, VDD, 0.0)

@@ -55,22 +55,35 @@ def figure(name, value):
 
 # Running the simulators
 
+class Simulation:
+    """One deck running in the folder; every output file must be new."""
+
+    def __init__(self, folder, name, body, outputs):
+        self.folder, self.name, self.outputs = folder, name, outputs
+        for output in outputs:
+            (folder / output).unlink(missing_ok=True)
+        deck = folder / f"{name}.sp"
+        deck.write_text(body)
+        self.log = open(folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=self.log,
+                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+    def wait(self):
+        """Wait for the run and return its log, or raise BadInput if it failed."""
+        code = self.process.wait()
+        self.log.close()
+        text = (self.folder / f"{self.name}.log").read_text(errors="replace")
+        errors = [line.strip()[:120] for line in text.splitlines() if ERROR.search(line)]
+        if code != 0 or errors:
+            raise BadInput(f"ngspice {self.name}: exit {code}; {'; '.join(errors[:3]) or 'no message'}")
+        missing = [output for output in self.outputs if not (self.folder / output).exists()]
+        if missing:
+            raise BadInput(f"ngspice {self.name} wrote no {', '.join(missing[:3])}")
+        return text
+
+
 def ngspice(folder, name, body, outputs):
-    """Run one deck in the folder; every output file must be new."""
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(body)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
-    errors = [line.strip()[:120] for line in text.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        raise BadInput(f"ngspice {name}: exit {result.returncode}; {'; '.join(errors[:3]) or 'no message'}")
-    missing = [output for output in outputs if not (folder / output).exists()]
-    if missing:
-        raise BadInput(f"ngspice {name} wrote no {', '.join(missing[:3])}")
-    return text
+    return Simulation(folder, name, body, outputs).wait()
 
 
 def bits(code):
@@ -540,8 +553,15 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     netlist_text = Path(netlist).read_text()
     top_file = ROOT / "spice" / "imagquad_analog.spice"
+    transistors = {}
     try:
         log(f"corner {corner}, vdd {vdd} V, in {folder}")
+
+        # Start the transistor runs first. They need nothing that the fits give, and running them
+        # beside the block runs halves the bench's time.
+        for code in CHECKED_CODES:
+            transistors[code] = Simulation(folder, f"transient_{code}", transient_deck(header, netlist, top_file, code, vdd),
+                                           [f"transient_{code}.dat"])
 
         # simulate the DAC and the ladder
         ngspice(folder, "dac", dac_deck(header, netlist, vdd), ["dac.dat", "ladder.dat"])
@@ -600,8 +620,7 @@ def main():
         errors = []
         envelopes = measure.read_edges(folder / "edges.txt", envelope=True)
         for code in CHECKED_CODES:
-            ngspice(folder, f"transient_{code}", transient_deck(header, netlist, top_file, code, vdd),
-                    [f"transient_{code}.dat"])
+            transistors[code].wait()
             done(f"transistor run at code {code}")
             waves = measure.read_waves(folder / f"transient_{code}.dat", ["vd"])
             transistor = measure.frequency_in(measure.rising_crossings(waves["time"], waves["vd"]), *WINDOW_S)
@@ -616,6 +635,11 @@ def main():
         figure("error_pct", max(errors))
     except BadInput as error:
         sys.exit(f"model: {error}")
+    finally:
+        for run in transistors.values():
+            if run.process.poll() is None:
+                run.process.kill()
+                run.process.wait()
 
 
 if __name__ == "__main__":

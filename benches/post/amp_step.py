@@ -5,30 +5,15 @@ settled amplitude, and the damping and phase margin of the type-2 loop that swin
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waves  # noqa: E402
 
 COLUMNS = ["vi", "vcm", "kick"]
-REFERENCE_SPAN = 200e-6
 
 
 def measure(wave, vdd):
     """Return the figures as (name, value) pairs, in print order."""
-    kick = waves.first_rise(wave["time"], wave["kick"], vdd / 2, after=wave["time"][0] + 100e-6)
-    if kick is None:
-        raise waves.MeasureError("the kick never steps")
-    centre = float(np.mean(waves.window(wave, kick - REFERENCE_SPAN, kick)["vcm"]))
-    starts, ends, amplitudes = waves.cycle_fundamentals(wave["time"], wave["vi"], centre)
-    size, ratio = waves.recovery(starts, ends, amplitudes, kick, REFERENCE_SPAN)
-    zeta = waves.damping_from_swing(ratio)
-    return [
-        ("kick_pct", 100.0 * size),
-        ("swing_ratio", ratio),
-        ("damping", zeta),
-        ("pm_deg", waves.type2_margin(zeta)),
-    ]
+    return waves.kick_figures(wave, vdd / 2, wave["time"][0] + 100e-6)
 
 
 def main():

@@ -222,8 +222,8 @@ def recovery(starts, ends, amplitudes, kick, reference_span):
     SETTLED_DRIFT over that span. The kick is the error of the first whole cycle after it: the peak detector
     samples once a period, so the loop has barely acted by then, and any pull-back already made
     reads as a smaller kick, a larger swing and so a lower margin. Returns the kick (a fraction of
-    the settled value, with its sign) and the largest excursion of the other sign after it, as a
-    fraction of the kick (zero if there is none).
+    the settled value, with its sign), the largest excursion of the other sign after it, as a
+    fraction of the kick (zero if there is none), and the end of the cycle where that excursion is.
     """
     before = (starts >= kick - reference_span) & (ends <= kick)
     if np.count_nonzero(before) < 3:
@@ -244,7 +244,43 @@ def recovery(starts, ends, amplitudes, kick, reference_span):
         raise MeasureError("the kick does not move the envelope")
     back = -np.sign(kick_size) * error[1:]
     swing = float(back.max())
-    return kick_size, max(0.0, swing) / abs(kick_size)
+    peak = float(ends[after][1 + int(np.argmax(back))])
+    return kick_size, max(0.0, swing) / abs(kick_size), peak
+
+
+# Span of settled cycles before a kick that gives the envelope's reference.
+KICK_REFERENCE_SPAN = 200e-6
+
+# The swing back must peak at least this long before the record ends, or a larger swing could follow.
+KICK_TAIL = 100e-6
+
+
+def kick_figures(wave, half, after):
+    """Size of the first kick of the envelope after the given time, its swing back, and the damping
+    and phase margin of the type-2 loop that swings so, as (name, value) pairs.
+
+    The kick node steps up at the kick. Only the cycles from the reference span before it on are read.
+    """
+    time = wave["time"]
+    kick = first_rise(time, wave["kick"], half, after=after)
+    if kick is None:
+        raise MeasureError("the kick never steps")
+    reference = window(wave, kick - KICK_REFERENCE_SPAN, kick)
+    if reference["time"].size == 0:
+        raise MeasureError("no record before the kick")
+    centre = float(np.mean(reference["vcm"]))
+    part = window(wave, kick - KICK_REFERENCE_SPAN - 20e-6, time[-1])
+    starts, ends, amplitudes = cycle_fundamentals(part["time"], part["vi"], centre)
+    size, ratio, peak = recovery(starts, ends, amplitudes, kick, KICK_REFERENCE_SPAN)
+    if peak > ends[-1] - KICK_TAIL:
+        raise MeasureError("the record ends before the swing back has peaked")
+    zeta = damping_from_swing(ratio)
+    return [
+        ("kick_pct", 100.0 * size),
+        ("swing_ratio", ratio),
+        ("damping", zeta),
+        ("pm_deg", type2_margin(zeta)),
+    ]
 
 
 def post_main(bench, columns, measure, vdd_column):

@@ -298,3 +298,32 @@ Figures here are from the model bench (`signoff sim signoff/imagquad.toml model 
 - Every point of a DC sweep with `bias_gen`, or with `ref_ladder` (whose boost string floats while `run` is high), or with the ladder's taps through 220 kOhm, fell back to gmin stepping: the loss deck took 142 s at tt. The loss deck now feeds its pairs from sources at `bias_gen`'s own output currents and the taps from sources at the ladder's voltages through 1 kOhm, and takes 7 s. The DAC's sweep keeps `bias_gen` and takes 12 to 19 s.
 - At slow and fast the loss pair alone still sent every point of its control sweep (5 mV steps) to gmin stepping under signoff's ngspice settings (`ngbehavior=hsa`), 45 to 57 s, and not without them (2 s). The sweep now takes 0.1 V steps over the whole range and 5 mV steps only within 20 mV of `vctrl0`, 9 s at slow.
 - Outside signoff, ngspice stops at the slow corner on the kit's model check ("u0 at current temperature ... is not positive") for the DAC's cascodes (pfet_01v8, 1 um fingers, L = 1 um) at 0 C. signoff's start-up file sets `ng_nomodcheck`, so a deck run by hand at slow needs `SPICE_USERINIT_DIR` pointed at the spice folder of a signoff run.
+
+## CI time: the system deck's step control
+Figures here are from full-length runs of copies of the system deck (`signoff sim` on a scratch configuration with the project's cells and corners, at tt, at fast and on slow mismatch samples 1 and 2, the extracted core), and from copies cut to 60 us or 120 us at tt. Time points, rejected points and Newton iterations are ngspice's own counts (`rusage all`). The CPU times are ngspice's analysis times. They depend on how many simulations share the eight cores: the committed deck ran with 10 to 12 beside it, the copies with the levers with 7 or 8, so compare the iterations first.
+
+| System deck | Corner | Time points | Rejected | Newton iterations | Analysis CPU (s) |
+|---|---|---|---|---|---|
+| committed (analog clock, trtol cut to 1) | tt | 51,993 | 5,990 | 347,301 | 2,167 |
+| committed | fast | 52,019 | 6,259 | 347,702 | 2,174 |
+| committed | slow sample 1 | 52,117 | 5,578 | 364,080 | 2,195 |
+| committed | slow sample 2 | 52,686 | 5,980 | 367,961 | 2,251 |
+| digital clock and `xtrtol=7` (taken) | tt | 30,762 | 796 | 180,592 | 994 |
+| digital clock and `xtrtol=7` | fast | 30,171 | 623 | 173,268 | 949 |
+| digital clock and `xtrtol=7` | slow sample 1 | 32,366 | 1,313 | 224,554 | 1,233 |
+| digital clock and `xtrtol=7` | slow sample 2 | 32,381 | 1,312 | 226,558 | 1,183 |
+
+- Two causes set the deck's cost. Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit, and the logic's 1 MHz clock was an analog sine squared by a kit buffer, whose edges forced short steps twice a microsecond. The deck now sets `xtrtol=7` before the analysis, and an XSPICE `d_osc` drives the logic's clock directly. The clock's kit buffer stays in place on a static input, so every kit device keeps its place in the netlist and its mismatch draw. The `d_osc` phase puts the rising edges at 0.25 us after each microsecond, where the squared sine crossed half the supply. The Newton iterations fell by 48% at tt, 50% at fast and 38% on both slow samples.
+- Every figure of the four runs stayed within a tenth of its margin. The largest moves were the amplitude at tt (100.77 to 100.21 mV, margin 14.2 mV), the overshoot on slow sample 2 (2.47 to 1.63%, margin 17.5 points) and at tt (2.39 to 2.75%), and the phase at tt (89.87 to 89.92 degrees). The trim codes (32, 18, 54 and 56) and the done times did not change, and no run printed d_cosim's time reversal.
+- Not taken: the bridge that gives each clock event its own time point, driven from the rising clock edges alone through a divide-by-two flip-flop (the logic uses no falling edge). A 60 us copy took 875 time points and 3,111 iterations against 1,041 and 3,321. In the full runs (with the kick below) the envelope jumped at 1.06 ms at tt, to 113.7 mV for two periods, and the overshoot read 13.7% at tt and 25.4% at fast against 2.4 and 15.5%, with 109.0 mV at fast against 107.9. The time points at both clock edges keep the steps short enough for the envelope at reltol 3e-3, as the co-simulation notes above found for the bridge itself.
+- Not taken: the same bridge without the clock, 686 time points and 2,787 iterations in the 60 us copy. It gives up the clock edge's own time point, which keeps d_cosim from cutting a step back behind an edge that Icarus has taken.
+- Not taken: `.options bypass=1` (3,636 iterations in the 60 us copy) and KLU, which needed 61,019 iterations and 164 s for the 60 us copy against 3,321 and 18 s.
+- In 120 us copies of the range deck at tt, the iterations follow the simulated time, about 58 a microsecond, and not the number of time points: a 150 ns step limit cut the time points from 1,396 to 1,040 and the iterations only from 7,018 to 6,578. Gear integration (7,799), a looser current or charge tolerance (7,581 and 7,071), gmin of 1e-10 (7,439), rshunt or cshunt on every node (7,986 and 7,571) and ngspice's behaviour without `ngbehavior=hsa` (7,388) did not help either. The full range deck at `reltol=3e-3` saved about 5% of its CPU and moved code 0 at tt from 70.64 to 70.73 kHz, and was not taken.
+
+## CI time: the amplitude loop's kick
+- A kick in the system deck after the re-enable's settled span (armed at 1.75 ms, the run lengthened to 2.15 ms) does not give the loop's margin at the trimmed code. The envelope is not settled there. Over the 200 us before the kick it still rose by 1.0% at tt and fell by 5.9% at fast, where the re-enable's overshoot (to 120 mV) decays over about 300 us (finding D2), so the measurement refused both. With the reference span cut to 100 and 150 us, tt read 38.7 and 31.8 degrees, against 63.2 degrees from the amp_step bench at the same code, because the creep before the kick is carried on as a straight line. A reading there needs the start-up repaired first, or about 0.5 ms more in each of the thirteen system runs. The amp_step bench stays, and its margin is still read at code 32 at the three nominal corners.
+- In the first cut of that kick, a 0.15 pF capacitor from the kick's kit buffer to `vq` loaded `vq` from the start of the run, as it does in the amp_step bench, and would have moved the frequency by about 0.3%. A capacitor into a 0 V source, whose current a current-controlled source repeats into `vq`, gives the same charge with no load before the kick.
+- Not taken: `xtrtol=7` in the amp_step bench. With the kick at 1 ms and the run cut to 1.3 ms, tt read no figure (the envelope's swing did not decay), slow's envelope drifted by 4.74% before the kick, and fast read 77.0 degrees against 63.8, with 138,000 to 150,000 iterations and 546 to 627 s of CPU. With the kick at 0.6 ms as well, fast's envelope still drifted by 1.09% before the kick. At reltol 1e-3 and trtol 7 the envelope wanders by more than the kick's recovery, so this deck keeps trtol at 1.
+
+## CI time: the model bench
+- The model bench's three transistor runs need nothing that the fits give, so they now start at once, beside the DAC, transfer, loss and admittance runs. At tt, beside seven other simulations, the bench took 162 s of wall time and 339 s of CPU, with the same figures to the last digit printed. With the transistor runs in turn, beside eight to ten other simulations, it had taken 400 s.
