@@ -71,8 +71,9 @@ xload_vq1 0 vq 0 0 sky130_fd_pr__nfet_01v8 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps
 .control
 set num_threads=1
 save v(vi) v(xdut.vcm) v(kick)
-* the same step limit as the system bench
-tran 50n 1.6m 0 100n
+* The same step limit as the system bench. The swing back peaks within 150 us of the kick at
+* every corner, and the measurement refuses a record that ends within 100 us of that peak.
+tran 50n 1.3m 0 100n
 linearize v(vi) v(xdut.vcm) v(kick)
 set wr_singlescale
 set wr_vecnames

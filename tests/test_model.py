@@ -179,6 +179,33 @@ class Inputs(unittest.TestCase):
             fit.write_parameters(os.path.join(folder, "p"), names, [(code, 1, 1, 1, 1, 1, 1) for code in range(63)])
 
 
+class Simulations(unittest.TestCase):
+    """ngspice runs side by side, each judged on its own exit, log and outputs."""
+
+    GOOD = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nwrdata {out} v(b)\n.endc\n.end\n"
+
+    def test_runs_side_by_side_each_write_their_output(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = bench.Path(folder)
+            runs = [bench.Simulation(folder, f"good{n}", self.GOOD.format(out=f"out{n}.dat"), [f"out{n}.dat"])
+                    for n in range(2)]
+            for n, run in enumerate(runs):
+                run.wait()
+                self.assertAlmostEqual(float((folder / f"out{n}.dat").read_text().split()[1]), 0.5, delta=1e-6)
+
+    def test_missing_output_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = bench.Simulation(bench.Path(folder), "quiet", self.GOOD.format(out="other.dat"), ["wanted.dat"])
+            with self.assertRaises(BadInput):
+                run.wait()
+
+    def test_broken_deck_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = bench.Simulation(bench.Path(folder), "broken", "* broken\nv1 a 0 1\nr1 a\n.control\nop\n.endc\n.end\n", [])
+            with self.assertRaises(BadInput):
+                run.wait()
+
+
 class ModelRun(unittest.TestCase):
     """The parameter file as the bench writes it, read by the model in Icarus."""
 

@@ -640,6 +640,7 @@ def main():
             if run.process.poll() is None:
                 run.process.kill()
                 run.process.wait()
+            run.log.close()
 
 
 if __name__ == "__main__":

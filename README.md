@@ -4,7 +4,7 @@ imagquad is a trimmed 100 kHz quadrature sine source for the bioimpedance front 
 
 ## Quick start
 
-On a machine with the tools listed under "Building and testing", these two commands run the whole oscillator with its trim logic at tt (about 25 minutes of one core), printing among its figures the trim code, frequency, phase, amplitude and THD, and then build everything and pass the tests and the sign-off (about an hour on 8 cores):
+On a machine with the tools listed under "Building and testing", these two commands run the whole oscillator with its trim logic at tt (about 20 minutes of one core), printing among its figures the trim code, frequency, phase, amplitude and THD, and then build everything and pass the tests and the sign-off (about 65 minutes on 8 cores):
 
 ```
 make system
@@ -33,24 +33,22 @@ The analog top `imagquad_analog` (spice/imagquad_analog.spice) connects the bloc
 
 ## Results
 
-The figures below come from two `signoff sim` runs on this netlist:
-- `signoff sim signoff/imagquad.toml system amp_step model range --corner tt,slow,fast --samples 0`;
-- `signoff sim signoff/imagquad.toml system --corner slow --samples 10`.
+The figures below come from the sign-off run of `.ci/run` on a clean clone at revision fdd32cd, with an empty HOME. It ended in SIGNOFF PASS for imagquad, with all 32 spec items met and its three planted faults caught, and for vdta_core. It runs the decks, corners and fixed seeds of `signoff run signoff/imagquad.toml`. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance. The fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
 
-These are the decks, corners and fixed seeds that `signoff run signoff/imagquad.toml` runs. `.ci/run` on a clean clone at revision 745782e (an empty HOME, 5133 s on 8 cores) gave the same figures, and ended in SIGNOFF PASS for imagquad, with all 32 spec items met and its three planted faults caught, and for vdta_core. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance. The fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
+The system bench now drives the logic's clock from a digital oscillator and keeps ngspice's trtol of 7, which halves its Newton iterations (doc/design_notes.md, "CI time: the system deck's step control"). At tt, at fast and on slow samples 1 and 2, every figure moved by less than a tenth of its margin against the committed deck of revision 745782e. Over the ten slow samples, one search now ends at code 50, a code below the earlier range, and the frequency after trim spreads over 99.60 to 100.65 kHz against 99.73 to 100.53 kHz. The range, amplitude step and model benches gave the same figures as the two `signoff sim` runs at revision 745782e to the last digit printed.
 
 | Figure | Limit | tt | slow | fast | Over ten slow mismatch samples | Bench |
 |---|---|---|---|---|---|---|
-| Enable to trim done (us) | at most 1200 | 1158.2 | 1073.2 | 1000.2 | 1061.3 to 1092.3 | system |
-| Trim code found | 1 to 62 | 32 | 56 | 18 | 51 to 60 | system |
-| Frequency after trim (kHz) | 98 to 102 | 100.01 | 100.15 | 99.90 | 99.73 to 100.53 | system |
-| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.87 | 89.32 | 90.64 | 89.16 to 89.41 | system |
-| Amplitude of `vi` (mV peak) | 85 to 115 | 100.77 | 91.90 | 107.90 | 90.12 to 93.64 | system |
-| THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.30 | 0.22 | 0.89 | 0.16 to 0.32 | system |
-| Start-up to 90% amplitude (us) | at most 500 | 41.9 | 41.8 | 41.9 | 40.8 to 41.9 | system |
+| Enable to trim done (us) | at most 1200 | 1158.2 | 1073.2 | 1000.2 | 1061.2 to 1092.2 | system |
+| Trim code found | 1 to 62 | 32 | 56 | 18 | 50 to 60 | system |
+| Frequency after trim (kHz) | 98 to 102 | 99.99 | 100.16 | 99.90 | 99.60 to 100.65 | system |
+| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.92 | 89.33 | 90.64 | 89.18 to 89.41 | system |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 100.21 | 91.91 | 107.86 | 90.11 to 93.67 | system |
+| THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.28 | 0.22 | 0.89 | 0.16 to 0.32 | system |
+| Start-up to 90% amplitude (us) | at most 500 | 41.8 | 41.8 | 41.8 | 41.7 to 41.9 | system |
 | Supply current after trim (uA) | at most 50, tt only | 29.0 | | | | system |
-| Envelope overshoot (%) | at most 20 | 2.4 | 1.7 | 15.5 | 0.7 to 4.7 | system |
-| Frequency of the first count at code 32 (kHz) | reported | 99.96 | 84.05 | 113.97 | 81.9 to 87.0 (1.63% one sigma) | system |
+| Envelope overshoot (%) | at most 20 | 2.7 | 1.8 | 15.3 | 0.7 to 4.8 | system |
+| Frequency of the first count at code 32 (kHz) | reported | 99.95 | 84.06 | 113.95 | 81.9 to 86.9 (1.63% one sigma) | system |
 | Amplitude loop margin from a kick of the settled envelope (deg) | at least 50 (the project's own row) | 63.2 | 67.2 | 63.8 | not run | amp_step |
 | Size of that kick (%) | -15 to -5 (the project's own row) | -7.4 | -6.7 | -7.9 | not run | amp_step |
 | Frequency at code 0 (kHz) | at most 98 | 70.64 | 59.04 | 80.20 | | range |
@@ -68,7 +66,7 @@ The amplitude loop now meets its rows at every corner and over the slow samples.
 - a sag after `run` at slow that crept back over about 1 ms;
 - a slow amplitude of 82.8 to 91.9 mV over the samples.
 
-The fast corner's 15.5% is still the figure nearest its limit.
+The fast corner's 15.3% is still the figure nearest its limit.
 
 The drawn core alone is signed off by `signoff run signoff/vdta_core.toml` (SIGNOFF PASS): Magic and KLayout DRC, LVS, and the lag of `vq` behind `vi` through gmF at 100 kHz on the extracted core, 90.03, 89.30 and 90.70 degrees at tt, slow and fast (88.5 to 91.5).
 
@@ -151,7 +149,7 @@ You need ngspice, Icarus Verilog, Yosys (with its built-in read_slang), Magic wi
 make ci
 ```
 
-It builds the logic and the generated netlists, runs the unit tests of the waveform measurements and the trim logic testbench, and runs `signoff run` on each configuration in signoff/. Other targets:
+It builds the logic and the generated netlists, runs the unit tests of the waveform measurements and the trim logic testbench, and runs `signoff run` on each configuration in signoff/, the drawn core's beside the main one. Other targets:
 
 | Target | What it does |
 |---|---|
@@ -165,6 +163,10 @@ It builds the logic and the generated netlists, runs the unit tests of the wavef
 | `make layout-png` | Draws doc/vdta_core_layout.png from that layout with KLayout's Python module |
 | `make model` | Makes the real-number model's parameter file and frequency table at one corner (`CORNER=tt` by default) and checks the model against the transistors (doc/model.md) |
 | `make netlists` | Regenerates the DAC netlist from spice/bias_dac.py |
+
+### How long CI takes
+
+`.ci/run` on a clean clone at revision fdd32cd took 4,075 s (68 minutes) on 8 cores and 380 CPU minutes, the user and system time of the whole run, which .ci/run prints at its end. That is over the specification's aim of 30 minutes, and over the 200 CPU minutes within which a machine with 2 cores would finish CI in 2 hours. The thirteen system runs took 257 CPU minutes of it (1,000 to 1,380 s each), the three amplitude step runs 60, the model bench at three corners and again under the DAC-weight fault about 31, and the range bench 21. A system run cannot be made much cheaper without changing what it checks, because its Newton iterations follow the simulated time (doc/design_notes.md, "CI time: the system deck's step control"). After that run the amplitude step bench was cut to end 300 us after its kick, which leaves its figures as they were and saves about a fifth of its time. The pending row ci_time keeps these figures.
 
 ## Trim logic verification
 

@@ -67,20 +67,20 @@ The figures below are at the trimmed code, with 2 pF at `vi` and 1 pF at `vq`. M
 - fast: ff, 1.98 V, 70 C, low R and C.
 
 Sources of the figures:
-- **Corners, mismatch and model:** `signoff sim signoff/imagquad.toml system amp_step model range --corner tt,slow,fast --samples 0` and `signoff sim signoff/imagquad.toml system --corner slow --samples 10` on this netlist. These are the decks and fixed seeds of the sign-off run. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic.
-- **Crossings:** the last column gives the range over the eight crossings from `make crossings` on this netlist (doc/crossings.md), in which every run gave figures.
+- **Corners, mismatch and model:** the sign-off run of `.ci/run` on a clean clone at revision fdd32cd, which ran the decks and fixed seeds of `signoff run signoff/imagquad.toml` and ended in SIGNOFF PASS. That run took 68 minutes on 8 cores and 380 CPU minutes. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic.
+- **Crossings:** the last column gives the range over the eight crossings from `make crossings` on this netlist (doc/crossings.md), in which every run gave figures. Those runs used the system deck before its clock became a digital oscillator.
 
 | Parameter | Limit | Minimum | Typical (tt) | Maximum | Where the extremes lie | Over the crossings |
 |---|---|---|---|---|---|---|
-| Frequency after trim (kHz) | 98 to 102 | 99.73 | 100.01 | 100.53 | slow samples 4 and 2 | 99.76 to 100.3 |
-| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.16 | 89.87 | 90.64 | slow sample 8, fast | 89.19 to 90.83 |
-| Amplitude of `vi` (mV peak) | 85 to 115 | 90.12 | 100.77 | 107.90 | slow sample 8, fast | 90.03 to 109.4 |
-| Amplitude of `vq` (mV peak) | | 86.95 | 100.04 | 107.21 | slow sample 8, fast | 89.17 to 108.8 |
-| THD of `vi` (%) | at most 2 | 0.16 | 0.30 | 0.89 | slow sample 2, fast | 0.20 to 0.90 |
-| Start-up to 90% amplitude at the trimmed code (us) | at most 500 | 40.8 | 41.9 | 41.9 | slow sample 6, fast | 41.8 to 41.9 |
+| Frequency after trim (kHz) | 98 to 102 | 99.60 | 99.99 | 100.65 | slow samples 9 and 6 | 99.76 to 100.3 |
+| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.18 | 89.92 | 90.64 | slow sample 8, fast | 89.19 to 90.83 |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 90.11 | 100.21 | 107.86 | slow sample 8, fast | 90.03 to 109.4 |
+| Amplitude of `vq` (mV peak) | | 86.95 | 99.49 | 107.18 | slow sample 8, fast | 89.17 to 108.8 |
+| THD of `vi` (%) | at most 2 | 0.16 | 0.28 | 0.89 | slow sample 2, fast | 0.20 to 0.90 |
+| Start-up to 90% amplitude at the trimmed code (us) | at most 500 | 41.7 | 41.8 | 41.9 | slow samples 7 and 4 | 41.8 to 41.9 |
 | Enable to `done` (us) | at most 1200 | 1000 | 1158 | 1158 | fast, tt | 984 to 1104 |
 | Supply current after trim (uA) | at most 50 at tt | 29.0 | 29.0 | 30.8 | tt, slow sample 7 | 27.2 to 33.7 |
-| Envelope overshoot after start-up (%) | at most 20 | 0.7 | 2.4 | 15.5 | slow sample 1, fast | 1.7 to 20.9 (missed at ss_low_rc_hot) |
+| Envelope overshoot after start-up (%) | at most 20 | 0.7 | 2.7 | 15.3 | slow sample 1, fast | 1.7 to 20.9 (missed at ss_low_rc_hot) |
 | Amplitude loop margin from a kick (deg) | at least 50 | 63.2 | 63.2 | 67.2 | tt, slow | not run |
 | Final trim code | 1 to 62 | 18 | 32 | 60 | fast, slow sample 5 | 10 to 62 |
 | Frequency at code 32, untrimmed (kHz) | | 84.14 | 99.96 | 113.87 | slow, fast | 81.11 to 124.0 |
@@ -94,13 +94,13 @@ Where these figures come from:
 - The model's rows come from the model bench, and the margin from the amplitude step bench.
 - The other rows of the transistors come from the system bench.
 
-The untrimmed frequency spreads by 1.63% (one sigma over the mean) over the ten slow mismatch samples: the first count at code 32 reads 81.9 to 87.0 kHz, against 84.05 kHz nominal.
+The untrimmed frequency spreads by 1.63% (one sigma over the mean) over the ten slow mismatch samples: the first count at code 32 reads 81.9 to 86.9 kHz, against 84.06 kHz nominal.
 
 A figure marked missed is outside the specification's limit and is on the project's pending list (signoff/pending) with its cause.
 
 ## Curves
 
-The curves are drawn by `make plots PLOT_RUN=...` from the sign-off run of `.ci/run` on a clean clone at revision 745782e (the same figures as the `signoff sim` runs named above) and from doc/crossings.md.
+The curves are drawn by `make plots PLOT_RUN=...` from the sign-off run of `.ci/run` on a clean clone at revision fdd32cd and from doc/crossings.md.
 
 Frequency against code at the three corners, from the model (lines) and from the transistor range bench at codes 0, 32 and 63 (points):
 

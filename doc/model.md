@@ -71,7 +71,7 @@ Run the model bench at the corner you need:
 signoff sim signoff/imagquad.toml model --corner slow
 ```
 
-or `make model CORNER=slow`. The bench simulates the blocks through the corner's models and the extracted core, writes `imagquad.params` and `frequency.csv` (the settled frequency of every code, for the datasheet) into build/signoff/imagquad.sim.model/spec/model/CORNER/, and then checks the model against the transistors. It prints `step_max_pct` and `step_max_code`, the largest |f(k+1)/f(k) - 1| over the 64 settled codes and the code k where it falls, and `error_pct`, the worst of |f_model/f_transistor - 1| at codes 0, 32 and 63. One corner costs 4 to 4.6 CPU minutes, of which the three transistor runs take about 2.6. The bench stops with a non-zero exit and a message when a simulation fails or an output is missing or does not parse.
+or `make model CORNER=slow`. The bench simulates the blocks through the corner's models and the extracted core, writes `imagquad.params` and `frequency.csv` (the settled frequency of every code, for the datasheet) into build/signoff/imagquad.sim.model/spec/model/CORNER/, and then checks the model against the transistors. It prints `step_max_pct` and `step_max_code`, the largest |f(k+1)/f(k) - 1| over the 64 settled codes and the code k where it falls, and `error_pct`, the worst of |f_model/f_transistor - 1| at codes 0, 32 and 63. One corner costs 4 to 4.6 CPU minutes, of which the three transistor runs take about 2.6. They need nothing that the fits give, so the bench starts them at once, beside the block runs, and a corner takes under 3 minutes of wall time. The bench stops with a non-zero exit and a message when a simulation fails or an output is missing or does not parse.
 
 | Step | Deck or tool | What it gives |
 |---|---|---|
