@@ -318,6 +318,7 @@ Figures here are from full-length runs of copies of the system deck (`signoff si
 - Not taken: the bridge that gives each clock event its own time point, driven from the rising clock edges alone through a divide-by-two flip-flop (the logic uses no falling edge). A 60 us copy took 875 time points and 3,111 iterations against 1,041 and 3,321. In the full runs (with the kick below) the envelope jumped at 1.06 ms at tt, to 113.7 mV for two periods, and the overshoot read 13.7% at tt and 25.4% at fast against 2.4 and 15.5%, with 109.0 mV at fast against 107.9. The time points at both clock edges keep the steps short enough for the envelope at reltol 3e-3, as the co-simulation notes above found for the bridge itself.
 - Not taken: the same bridge without the clock, 686 time points and 2,787 iterations in the 60 us copy. It gives up the clock edge's own time point, which keeps d_cosim from cutting a step back behind an edge that Icarus has taken.
 - Not taken: `.options bypass=1` (3,636 iterations in the 60 us copy) and KLU, which needed 61,019 iterations and 164 s for the 60 us copy against 3,321 and 18 s.
+- Not taken: a looser voltage tolerance in the system deck. In 100 us copies of the committed deck at tt (digital clock, `xtrtol=7`), four side by side, the committed tolerances took 1,733 time points (26 rejected), 7,312 Newton iterations and 47.6 s of analysis CPU; `vntol=1e-5` took 1,755 points, 7,723 iterations and 50.3 s; `vntol=1e-4` 1,748 points, 7,541 iterations and 48.4 s; and `abstol=1e-10` 1,758 points, 8,074 iterations and 55.0 s. None cut the iterations, so none was carried to full-length runs.
 - In 120 us copies of the range deck at tt, the iterations follow the simulated time, about 58 a microsecond, and not the number of time points: a 150 ns step limit cut the time points from 1,396 to 1,040 and the iterations only from 7,018 to 6,578. Gear integration (7,799), a looser current or charge tolerance (7,581 and 7,071), gmin of 1e-10 (7,439), rshunt or cshunt on every node (7,986 and 7,571) and ngspice's behaviour without `ngbehavior=hsa` (7,388) did not help either. The full range deck at `reltol=3e-3` saved about 5% of its CPU and moved code 0 at tt from 70.64 to 70.73 kHz, and was not taken.
 
 ## CI time: the amplitude loop's kick
