@@ -33,7 +33,7 @@ The analog top `imagquad_analog` (spice/imagquad_analog.spice) connects the bloc
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone at revision fdd32cd, with an empty HOME. It ended in SIGNOFF PASS for imagquad, with all 32 spec items met and its three planted faults caught, and for vdta_core. It runs the decks, corners and fixed seeds of `signoff run signoff/imagquad.toml`. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance. The fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
+The figures below come from the sign-off run of `.ci/run` on a clean clone at revision fdd32cd, with an empty HOME, and the run at revision d4730ff gave every one of them again to the last digit printed. It ended in SIGNOFF PASS for imagquad, with all 32 spec items met and its three planted faults caught, and for vdta_core. It runs the decks, corners and fixed seeds of `signoff run signoff/imagquad.toml`. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance. The fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
 
 The system bench now drives the logic's clock from a digital oscillator and keeps ngspice's trtol of 7, which halves its Newton iterations (doc/design_notes.md, "CI time: the system deck's step control"). At tt, at fast and on slow samples 1 and 2, every figure moved by less than a tenth of its margin against the committed deck of revision 745782e. Over the ten slow samples, one search now ends at code 50, a code below the earlier range, and the frequency after trim spreads over 99.60 to 100.65 kHz against 99.73 to 100.53 kHz. The range, amplitude step and model benches gave the same figures as the two `signoff sim` runs at revision 745782e to the last digit printed.
 
@@ -166,7 +166,7 @@ It builds the logic and the generated netlists, runs the unit tests of the wavef
 
 ### How long CI takes
 
-`.ci/run` on a clean clone at revision fdd32cd took 4,075 s (68 minutes) on 8 cores and 380 CPU minutes, the user and system time of the whole run, which .ci/run prints at its end. That is over the specification's aim of 30 minutes, and over the 200 CPU minutes within which a machine with 2 cores would finish CI in 2 hours. The thirteen system runs took 257 CPU minutes of it (1,000 to 1,380 s each), the three amplitude step runs 60, the model bench at three corners and again under the DAC-weight fault about 31, and the range bench 21. A system run cannot be made much cheaper without changing what it checks, because its Newton iterations follow the simulated time (doc/design_notes.md, "CI time: the system deck's step control"). After that run the amplitude step bench was cut to end 300 us after its kick, which leaves its figures as they were and saves about a fifth of its time. The pending row ci_time keeps these figures.
+`.ci/run` on a clean clone at revision d4730ff took 4,986 s (83 minutes) on 8 cores and 468 CPU minutes, the user and system time of the whole run (`/usr/bin/time` and the times that .ci/run prints at its end). That is over the specification's aim of 30 minutes, and over the 200 CPU minutes within which a machine with 2 cores would finish CI in 2 hours. Each simulation runs on one thread at full load, so the wall time of a run, from its files' times, stands for its CPU time: the thirteen system runs took 314 minutes of it (1,253 to 1,668 s each), the three amplitude step runs 87 (1,570 to 2,025 s), and the three range runs 25 (435 to 567 s). The model bench at three corners (184 to 234 s of wall time a corner, with several simulations at once), its rerun under the DAC-weight fault (383 s), the other two faults, the flow, the logic testbenches and the unit tests share the remaining 42 CPU minutes. The same decks at revision fdd32cd, with the amplitude step bench 300 us longer, had taken 4,075 s and 380 CPU minutes, the system runs 1,000 to 1,380 s each, and gave the same figures to the last digit printed: the CPU time of an unchanged deck moves by a fifth or more from one run of the machine to another. A system run cannot be made much cheaper without changing what it checks, because its Newton iterations follow the simulated time (doc/design_notes.md, "CI time: the system deck's step control"). The pending row ci_time keeps these figures.
 
 ## Trim logic verification
 

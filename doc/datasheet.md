@@ -67,7 +67,7 @@ The figures below are at the trimmed code, with 2 pF at `vi` and 1 pF at `vq`. M
 - fast: ff, 1.98 V, 70 C, low R and C.
 
 Sources of the figures:
-- **Corners, mismatch and model:** the sign-off run of `.ci/run` on a clean clone at revision fdd32cd, which ran the decks and fixed seeds of `signoff run signoff/imagquad.toml` and ended in SIGNOFF PASS. That run took 68 minutes on 8 cores and 380 CPU minutes. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic.
+- **Corners, mismatch and model:** the sign-off run of `.ci/run` on a clean clone at revision fdd32cd, which ran the decks and fixed seeds of `signoff run signoff/imagquad.toml` and ended in SIGNOFF PASS. That run took 68 minutes on 8 cores and 380 CPU minutes. The same run at revision d4730ff, with the amplitude step bench 300 us shorter, gave every figure here again to the last digit printed, and took 83 minutes and 468 CPU minutes. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic.
 - **Crossings:** the last column gives the range over the eight crossings from `make crossings` on this netlist (doc/crossings.md), in which every run gave figures. Those runs used the system deck before its clock became a digital oscillator.
 
 | Parameter | Limit | Minimum | Typical (tt) | Maximum | Where the extremes lie | Over the crossings |
