@@ -210,7 +210,7 @@ The second landing was read with its netlists, configurations, pending list, dat
      - At fast the envelope overshoots at start-up by 22.5 and 23.7% with the configuration's own seeds 1 and 2, and by 27.1% in a held-out sample, against 20%, because the core's growth at code 32 exceeds the preset loss.
      - high
      - Not repaired yet. It stays open.
-     - Nothing in CI yet: the mismatch rows judge the slow corner only.
+     - Pending row ``startup_overshoot_fast_mismatch``. Nothing in CI yet: the mismatch rows judge the slow corner only.
    * - D3
      - At ss, 1.62 V, 70 C with high R and C, code 63 gives 100.19 kHz (at least 102 is needed) and six held-out samples give 98.23 to 101.84 kHz.
      - high
