@@ -162,7 +162,7 @@ set devices {
     xs_off_top2      pfet_01v8       0.42  0.15  s_top2      en          vdd         vdd
     xbcp_src         nfet_01v8_lvt      4    16  vcp         ibf         vss         vss
     xbcp_bot         pfet_01v8_lvt   22.6     2  bcp_mid     bcp_mid     vdd         vdd
-    xbcp_top         pfet_01v8_lvt      1   0.5  vcp         vcp         bcp_mid     bcp_mid
+    xbcp_top         pfet_01v8_lvt      1     1  vcp         vcp         bcp_mid     bcp_mid
     xbcn_src         pfet_01v8_lvt      8     8  vcn         f_pgate     vdd         vdd
     xbcn_top         nfet_01v8_lvt      1   0.5  vcn         vcn         bcn_mid     vss
     xbcn_bot         nfet_01v8_lvt      6   2.8  bcn_mid     bcn_mid     vss         vss

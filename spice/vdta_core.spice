@@ -186,7 +186,7 @@ xs_off_top2 s_top2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12
 * cascode bias
 xbcp_src vcp ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
 xbcp_bot bcp_mid bcp_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.6 l=2 nf=1 ad=6.554 as=6.554 pd=45.78 ps=45.78 $ mirror unit
-xbcp_top vcp vcp bcp_mid bcp_mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the cascode
+xbcp_top vcp vcp bcp_mid bcp_mid sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the cascode's length, so the top output mirrors keep 0.22 V at ff and 70 C
 xbcn_src vcn f_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source unit
 xbcn_top vcn vcn bcn_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the cascode
 xbcn_bot bcn_mid bcn_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2.8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit

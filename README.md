@@ -57,7 +57,7 @@ The system bench now drives the logic's clock from a digital oscillator and keep
 | Loss at the preset (uS) | 1.2 to 2 (the project's own row) | 1.59 | 1.50 | 1.69 | | loss_excess_dc |
 | Largest step between codes (%), at code 0 at every corner | at most 1.5 | 1.44 | 1.47 | 1.46 | | model |
 | Model against transistors, worst of codes 0, 32 and 63 (%) | at most 3 | 0.06 | 0.56 | 0.24 | | model |
-| VDTA and capacitor core area (um2) | reported | 109,054 (bounding box of the drawn core) | | | | layout |
+| VDTA and capacitor core area (um2) | reported | 109,441 (bounding box of the drawn core) | | | | layout |
 
 The trim logic's rows (testbench, reset test and flow) are given in their own sections below. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum over the corners, the crossings and the mismatch samples, with the main curves and a noise estimate. The loss at the preset comes from the loss and excess bench (`signoff sim signoff/imagquad.toml loss_excess_dc --corner tt,slow,fast`), whose netlists this change left as they were.
 
@@ -68,7 +68,7 @@ The amplitude loop now meets its rows at every corner and over the slow samples.
 
 The fast corner's 15.3% is still the figure nearest its limit.
 
-The drawn core alone is signed off by `signoff run signoff/vdta_core.toml` (SIGNOFF PASS): Magic and KLayout DRC, LVS, and the lag of `vq` behind `vi` through gmF at 100 kHz on the extracted core, 90.03, 89.30 and 90.70 degrees at tt, slow and fast (88.5 to 91.5).
+The drawn core alone is signed off by `signoff run signoff/vdta_core.toml` (SIGNOFF PASS): Magic and KLayout DRC, LVS, and the lag of `vq` behind `vi` through gmF at 100 kHz on the extracted core, 90.08, 89.34 and 90.83 degrees at tt, slow and fast (88.5 to 91.5).
 
 ![vdta_core layout](doc/vdta_core_layout.png)
 

@@ -118,7 +118,7 @@ Amplitude and THD of `vi` at the corners (sign-off run) and the crossings (`make
 
 ![amplitude and THD](amplitude_thd.png)
 
-The drawn core (layout/vdta_core.tcl), 109,054 um2 in its bounding box:
+The drawn core (layout/vdta_core.tcl), 109,441 um2 in its bounding box:
 
 ![vdta_core layout](vdta_core_layout.png)
 

@@ -135,10 +135,10 @@ Each row's terminals rise on metal2 stubs to one metal3 track a net in the chann
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 109,054 um2 | `signoff run signoff/vdta_core.toml`, vdta_core.area_um2 |
-| wiring capacitance | 4,294 fF | same run, vdta_core.wiring_fF |
-| lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.03 / 89.30 / 90.70 deg | same run, core_phase bench on the extracted core |
-| lag on the schematic, tt / slow / fast | 89.37 / 88.65 / 90.01 deg | `signoff sim signoff/vdta_core.toml core_phase --corner tt,slow,fast --schematic` |
+| area | 109,441 um2 | `signoff run signoff/vdta_core.toml`, vdta_core.area_um2 |
+| wiring capacitance | 4,295 fF | same run, vdta_core.wiring_fF |
+| lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.08 / 89.34 / 90.83 deg | same run, core_phase bench on the extracted core |
+| lag on the schematic, tt / slow / fast | 89.41 / 88.69 / 90.14 deg | `signoff sim signoff/vdta_core.toml core_phase --corner tt,slow,fast --schematic` |
 | negative conductance of the core at `vi`, 100 kHz, tt / slow / fast | 0.48 / 0.17 / 0.89 uS extracted, against 0.49 / 0.24 / 0.83 uS for the 21 um leads on the schematic | AC deck of the core alone, outside the configuration |
 
 The core_phase bench drives `vi` through 1 kOhm and `vif` from `vi` through 5 kOhm (the preset's gate), feeds the biases from 1.265 uA sources (the DAC at code 26, tt), feeds `vcm` through 220 kOhm with 4 pF as the ladder does, and loads `vq` with 1 pF of gate. A servo on the drive's DC level holds `vq` at `vcm`. Because it moves `vi` and `vif` together, it leaves the ratio of `vq` to `vi` untouched. On the final layout, the preset's own transmission gate in place of the 5 kOhm moves the lag by under 0.01 degrees.
@@ -328,3 +328,28 @@ Figures here are from full-length runs of copies of the system deck (`signoff si
 
 ## CI time: the model bench
 - The model bench's three transistor runs need nothing that the fits give, so they now start at once, beside the DAC, transfer, loss and admittance runs. At tt, beside seven other simulations, the bench took 162 s of wall time and 339 s of CPU, with the same figures to the last digit printed. With the transistor runs in turn, beside eight to ten other simulations, it had taken 400 s.
+
+## VDTA second harmonic at the fast corner
+The THD of `vi` at fast was 0.89% in the system bench, nearly all of it second harmonic, and it moved with mismatch. The figures here come from these runs:
+- vdta_ac, `signoff sim signoff/imagquad.toml vdta_ac --corner C` (extracted core), and at ff, 70 C, 1.62 V with `--corner fast --at temp=70 --at vdd=1.62`;
+- DC and transient decks of the core's schematic with 0 V senses in the branches of gmS, in the build folder;
+- a short deck that forces the whole IP to one code through the kit buffers, as the range bench does, runs 0.45 ms and reads the harmonics of `vi` over the last 100 us. It ran through `signoff sim` with a scratch configuration of the project's cells and corners, on the extracted core, nominal and with mismatch seeds 1 and 2.
+
+The term was traced as follows:
+- vdta_ac read a second harmonic of 0.88% in gmF and 1.09% in gmS at fast, and 0.74% and 1.55% at ff, 70 C, 1.62 V, against 0.08% and 0.22% at tt. The schematic core read the same (1.57% in gmS at ff, 70 C, 1.62 V).
+- With gmS driven at 1 kHz in place of 100 kHz, its second harmonic was 1.7% at ff, 70 C, 1.62 V. The term is static, so neither the lead capacitors into gmS's mirrors nor a time constant causes it.
+- Both pair currents carry the same even part (about 55 nA of second harmonic on 0.54 uA), which cancels at the output only if the top and bottom output mirrors have the same gain at every current. Over the ±100 mV sweep the bottom mirror's gain fell from 2.01 to 1.96 and the top mirror's from 2.03 to 1.86.
+- At the largest top current the top output devices had only 0.13 V across them. The cascode bias `vcp` sits one mirror unit's and one replica's source-gate voltage under vdd, and the cascode takes one of them back. The top output devices are therefore left with about one source-gate voltage of an lvt pfet at low current density, which falls with the threshold. `vcp` stood 0.40 V under vdd at fast and at ff, 70 C, 1.62 V, against 0.73 V at tt and 1.02 V at slow.
+- In a copy of the core with a source in series with the replica, lowering `vcp` by 50, 100 and 150 mV took gmS's second harmonic at fast from 1.11% to 0.51, 0.25 and 0.13%. At slow it rose only from 0.12% to 0.17%. Raising `vcn` by 50 or 100 mV did not help.
+
+Fix: the replica of the cascode (`xbcp_top`) is 1 um long in place of 0.5 um, in the netlist and the layout script. `vcp` falls by about 100 mV (fast 1.583 to 1.477 V, tt 1.067 to 0.967 V, slow 0.604 to 0.514 V), and the top output devices keep at least 0.22 V at fast and at ff, 70 C, 1.62 V. At slow the top cascode still has 0.15 V across it with `vi` at its peak, and gmS's second harmonic with `vi` swinging in quadrature at the code-63 current rose only from 0.09% to 0.12%. Replicas of 1.5 and 2 um took gmS lower at fast (0.14% and 0.07%) but raised gmF's (0.13% and 0.22%) and slow's gmS (0.15% and 0.19%), and were not taken. The two pairs of each transconductor take their drive from different followers, so part of the term adds in gmF where it cancels in gmS.
+
+| vdta_ac, second harmonic of gmF and gmS (%) | Before | After |
+|---|---|---|
+| tt | 0.08, 0.22 | 0.19, 0.14 |
+| slow | 0.11, 0.15 | 0.14, 0.18 |
+| fast | 0.88, 1.09 | 0.07, 0.22 |
+| ff, 70 C, 1.62 V | 0.74, 1.55 | 0.33, 0.54 |
+| fast, gmS over mismatch seeds 1 to 5 | 0.51 to 1.33 | 0.20 to 0.35 |
+
+The mismatch row used vdta_ac with `--samples 5` in the scratch configuration.
