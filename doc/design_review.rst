@@ -229,7 +229,7 @@ The second landing was read with its netlists, configurations, pending list, dat
    * - D6
      - THD at fast reaches 1.76% with the configuration's own seed 1, set by the second harmonic (0.86 to 1.91 mV over the fast samples run).
      - high
-     - Not repaired yet. It stays open.
+     - The top output mirrors of both transconductors were near the edge of saturation at ff and 70 C, and their gain fell with the current. The replica that sets the cascode bias is now 1 um long, which gives those mirrors 0.22 V. The system bench at fast read 0.34% THD (0.89% before), but its start-up overshoot rose from 15.3 to 22.2%, because gm and the code-32 frequency rose at fast (finding D2). It stays open until D2 is repaired and the fast samples are run again.
      - Nothing in CI yet: the THD row over mismatch judges the slow corner only.
 
 Review of the plan for cheaper CI and the held-out repairs

@@ -80,10 +80,10 @@ The shortest bench of each block gives these figures at tt (`signoff sim signoff
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
-| vdta_core | gm at codes 0, 26 and 63 of the DAC's current (uS) | 10.71, 14.62, 19.24 | vdta_dc |
-| vdta_core | n, the exponent of gm against bias current | 0.738 | vdta_dc |
+| vdta_core | gm at codes 0, 26 and 63 of the DAC's current (uS) | 10.82, 14.76, 19.41 | vdta_dc |
+| vdta_core | n, the exponent of gm against bias current | 0.736 | vdta_dc |
 | vdta_core | large-signal gm rise at 100 mV (%) | 3.0 | vdta_dc |
-| vdta_core | third harmonic of the output current at 100 mV, gmF and gmS (%) | 0.68, 0.86 | vdta_ac |
+| vdta_core | third harmonic of the output current at 100 mV, gmF and gmS (%) | 0.69, 0.86 | vdta_ac |
 | bias_dac | output at codes 0, 26 and 63 (uA) | 0.843, 1.265, 1.865 | bias_dac_dc |
 | bias_dac | largest and smallest step between codes (%) | 1.92, 0.88 | bias_dac_dc |
 | ref_ladder | `vcm`, `vamp - vcm`, `vcm - vaml` | 0.900 V, 99.77 mV, 99.77 mV | ref_ladder |

@@ -139,7 +139,7 @@ Each row's terminals rise on metal2 stubs to one metal3 track a net in the chann
 | wiring capacitance | 4,295 fF | same run, vdta_core.wiring_fF |
 | lag of `vq` behind `vi` at 100 kHz, tt / slow / fast | 90.08 / 89.34 / 90.83 deg | same run, core_phase bench on the extracted core |
 | lag on the schematic, tt / slow / fast | 89.41 / 88.69 / 90.14 deg | `signoff sim signoff/vdta_core.toml core_phase --corner tt,slow,fast --schematic` |
-| negative conductance of the core at `vi`, 100 kHz, tt / slow / fast | 0.48 / 0.17 / 0.89 uS extracted, against 0.49 / 0.24 / 0.83 uS for the 21 um leads on the schematic | AC deck of the core alone, outside the configuration |
+| negative conductance of the core at `vi`, 100 kHz, tt / slow / fast | 0.48 / 0.17 / 0.89 uS extracted, against 0.49 / 0.24 / 0.83 uS for the 21 um leads on the schematic, and 0.49 / 0.18 / 0.96 uS extracted with the 1 um cascode replica ("VDTA second harmonic at the fast corner") | AC deck of the core alone, outside the configuration |
 
 The core_phase bench drives `vi` through 1 kOhm and `vif` from `vi` through 5 kOhm (the preset's gate), feeds the biases from 1.265 uA sources (the DAC at code 26, tt), feeds `vcm` through 220 kOhm with 4 pF as the ladder does, and loads `vq` with 1 pF of gate. A servo on the drive's DC level holds `vq` at `vcm`. Because it moves `vi` and `vif` together, it leaves the ratio of `vq` to `vi` untouched. On the final layout, the preset's own transmission gate in place of the 5 kOhm moves the lag by under 0.01 degrees.
 
@@ -337,8 +337,8 @@ The THD of `vi` at fast was 0.89% in the system bench, nearly all of it second h
 
 The term was traced as follows:
 - vdta_ac read a second harmonic of 0.88% in gmF and 1.09% in gmS at fast, and 0.74% and 1.55% at ff, 70 C, 1.62 V, against 0.08% and 0.22% at tt. The schematic core read the same (1.57% in gmS at ff, 70 C, 1.62 V).
-- With gmS driven at 1 kHz in place of 100 kHz, its second harmonic was 1.7% at ff, 70 C, 1.62 V. The term is static, so neither the lead capacitors into gmS's mirrors nor a time constant causes it.
-- Both pair currents carry the same even part (about 55 nA of second harmonic on 0.54 uA), which cancels at the output only if the top and bottom output mirrors have the same gain at every current. Over the ±100 mV sweep the bottom mirror's gain fell from 2.01 to 1.96 and the top mirror's from 2.03 to 1.86.
+- With gmS of the schematic core driven at 1 kHz in place of 100 kHz, its second harmonic was 1.7% at ff, 70 C, 1.62 V. The term is static, so neither the lead capacitors into gmS's mirrors nor a time constant causes it.
+- In the same decks, both pair currents carry the same even part (about 55 nA of second harmonic on 0.54 uA), which cancels at the output only if the top and bottom output mirrors have the same gain at every current. Over the ±100 mV sweep the bottom mirror's gain fell from 2.01 to 1.96 and the top mirror's from 2.03 to 1.86.
 - At the largest top current the top output devices had only 0.13 V across them. The cascode bias `vcp` sits one mirror unit's and one replica's source-gate voltage under vdd, and the cascode takes one of them back. The top output devices are therefore left with about one source-gate voltage of an lvt pfet at low current density, which falls with the threshold. `vcp` stood 0.40 V under vdd at fast and at ff, 70 C, 1.62 V, against 0.73 V at tt and 1.02 V at slow.
 - In a copy of the core with a source in series with the replica, lowering `vcp` by 50, 100 and 150 mV took gmS's second harmonic at fast from 1.11% to 0.51, 0.25 and 0.13%. At slow it rose only from 0.12% to 0.17%. Raising `vcn` by 50 or 100 mV did not help.
 
@@ -353,3 +353,36 @@ Fix: the replica of the cascode (`xbcp_top`) is 1 um long in place of 0.5 um, in
 | fast, gmS over mismatch seeds 1 to 5 | 0.51 to 1.33 | 0.20 to 0.35 |
 
 The mismatch row used vdta_ac with `--samples 5` in the scratch configuration.
+
+The short deck, on the extracted core, at the code that the search finds at each corner before the change (18 at fast, 32 at tt, 56 at slow):
+
+| Short deck | THD before (%) | THD after (%) | Second harmonic before and after (mV) | Frequency before and after (kHz) |
+|---|---|---|---|---|
+| fast | 0.90 | 0.33 | 0.97, 0.25 | 99.96, 103.25 |
+| fast, seed 1 | 1.05 | 0.31 | 1.14, 0.24 | 100.54, 101.01 |
+| fast, seed 2 | 1.04 | 0.37 | 1.15, 0.34 | 99.46, 103.64 |
+| tt | 0.28 | 0.25 | 0.20, 0.15 | 100.00, 100.95 |
+| slow | 0.24 | 0.21 | 0.19, 0.16 | 100.08, 100.85 |
+
+At fast the third harmonic (0.27 mV) is now about as large as the second.
+
+The change has these side effects:
+- The top mirrors' gain no longer sags, so gm rises. vdta_dc read 14.76 uS at code 26 at tt and 15.26 uS at fast, against 14.62 and 14.92 uS, and n went from 0.738 to 0.736 at tt. The frequency at a given code rises by about 1% at tt and slow and by 3.3% at fast, so the search at fast will end about two codes lower. At the crossings the window moves up by about 1% (1.1% at ff, 1.98 V, 0 C and 0.9% at ss, 1.62 V, 70 C in the schematic decks), which widens the top end at slow_hot_low, where code 63 is short of 102 kHz.
+- The lag of `vq` behind `vi` in the core_phase row rose by 0.05, 0.04 and 0.13 degrees at tt, slow and fast (table above). The lead of the capacitor between `vi` and `vq` falls as gmF rises.
+- The negative conductance of the core at `vi` at 100 kHz (AC deck of the core alone, extracted) went from 0.48, 0.18 and 0.89 uS to 0.49, 0.18 and 0.96 uS at tt, slow and fast, because it grows with both gms. The amplitude loop's preset therefore errs by a little more at fast.
+- The output offset current at code 26 went from -3.9 to 14.4 nA at tt and from -8.4 to 23.2 nA at fast (vdta_dc), about 1 to 1.5 mV at the input. The output resistance at `vi` at fast rose from 51 to 84 MOhm.
+
+The system bench at fast on the extracted core (`signoff sim signoff/imagquad.toml system --corner fast --samples 0`) read after the change:
+
+| Figure | Before (clean-clone CI run at d4730ff) | After |
+|---|---|---|
+| `thd_pct` (%) | 0.89 | 0.34 |
+| `h2_mv`, `h3_mv` (mV) | | 0.25, 0.26 |
+| `trim_code` | 18 | 15 |
+| `f_first_count_khz` (kHz) | 113.87 at code 32 in the range bench | 117.75 |
+| `freq_khz` (kHz) | | 99.96 |
+| `phase_deg` (deg) | | 90.88 |
+| `amp_mv` (mV) | 107.86 | 108.38 |
+| `env_overshoot_pct` (%) | 15.3 | 22.2 |
+
+The start-up overshoot at fast now misses its row (at most 20). It is the first start that overshoots, from code 32 (the envelope peaks near 132 mV against 108 mV settled), while the re-enable at the trimmed code reads 14.5%. This is the preset's error of finding D2 in the design review. The core's growth at code 32 rises with gm and with the code-32 frequency, and both rose at fast. The repair of the second harmonic therefore needs the preset's repair for that finding before it can be merged, or the same run at fast again after it.
