@@ -209,13 +209,13 @@ The second landing was read with its netlists, configurations, pending list, dat
    * - D2
      - At fast the envelope overshoots at start-up by 22.5 and 23.7% with the configuration's own seeds 1 and 2, and by 27.1% in a held-out sample, against 20%, because the core's growth at code 32 exceeds the preset loss.
      - high
-     - Not repaired yet. It stays open.
-     - Pending row ``startup_overshoot_fast_mismatch``. Nothing in CI yet: the mismatch rows judge the slow corner only.
+     - The preset of ``vctrl`` now gives twice the balance loss (1.5 times before), so the start is on the side of too much loss and the envelope dips after ``run`` instead of overshooting. Before the change the start-up bench read 1.4 to 20.5% over the loop's target on the ten fast samples, and four of them still stood 7 to 8% over it at the end of the record. After it, with the trim window and VDTA changes of D3 and D6, it read 0 to 14.5%. At slow the re-enable's dip sets ``t90_us`` (222 us, against 500).
+     - Row startup_overshoot_fast: the start-up bench over the ten fast samples. The design notes ("Start-up at code 32: the preset loss").
    * - D3
      - At ss, 1.62 V, 70 C with high R and C, code 63 gives 100.19 kHz (at least 102 is needed) and six held-out samples give 98.23 to 101.84 kHz.
      - high
-     - Not repaired yet. It stays open.
-     - Pending row ``crossings``; ``make crossings`` (doc/crossings.md).
+     - The DAC's unit current rose from iref/62 to iref/57.2, about 6.5% more frequency at every code. Code 63 at slow and 70 C reads 106.17 kHz and code 0 at fast and 0 C 94.03 kHz. The VDTA change of D6 widened the spread between those ends, and the bottom row misses by 0.04%. It stays open.
+     - Rows dac_reach_high_hot and dac_reach_low_cold on the range bench, with ``at``; pending row ``imagquad:spec:dac_reach_low_cold``.
    * - D4
      - The amplitude loop's margin is read at code 32, not at the trimmed code, and never over the mismatch set.
      - medium
@@ -225,12 +225,12 @@ The second landing was read with its netlists, configurations, pending list, dat
      - doc/mode_changes.md was written on the amplitude loop that has since been replaced.
      - medium
      - Not run again yet. It stays open.
-     - doc/mode_changes.md says which loop it was run on.
+     - Pending row ``mode_changes``; doc/mode_changes.md says which loop it was run on.
    * - D6
      - THD at fast reaches 1.76% with the configuration's own seed 1, set by the second harmonic (0.86 to 1.91 mV over the fast samples run).
      - high
-     - The top output mirrors of both transconductors were near the edge of saturation at ff and 70 C, and their gain fell with the current. The replica that sets the cascode bias is now 1 um long, which gives those mirrors 0.22 V. The system bench at fast read 0.34% THD (0.89% before), but its start-up overshoot rose from 15.3 to 22.2%, because gm and the code-32 frequency rose at fast (finding D2). It stays open until D2 is repaired and the fast samples are run again.
-     - Nothing in CI yet: the THD row over mismatch judges the slow corner only.
+     - The top output mirrors of both transconductors were near the edge of saturation at ff and 70 C, and their gain fell with the current. The replica that sets the cascode bias is now 1 um long, which gives those mirrors 0.22 V. The system bench at fast read 0.34% THD (0.89% before), but its start-up overshoot rose from 15.3 to 22.2%, because gm and the code-32 frequency rose at fast (finding D2). With the preset of D2 the system bench at fast read 0.34% THD and 1.9% overshoot. The fast samples have not been run in the system bench, so it stays open.
+     - Pending row ``thd_fast_samples``. Nothing in CI: the THD row over mismatch judges the slow corner only.
 
 Review of the plan for cheaper CI and the held-out repairs
 -----------------------------------------------------------
@@ -262,10 +262,10 @@ Review of the plan for cheaper CI and the held-out repairs
    * - E4
      - Two crossings added as corners would run every row without a corner list there.
      - high
-     - No corner is added. The window rows with ``at`` on the existing corners are not built yet, so this stays open.
-     - The configuration's three corners, unchanged.
+     - No corner is added. The window rows use ``at`` on the slow and fast corners.
+     - The configuration's three corners, unchanged; rows dac_reach_high_hot and dac_reach_low_cold.
    * - E5
      - A start-up deck that ends while a slowly starting envelope still rises reads no overshoot.
      - high
-     - The start-up deck is not built yet, so this stays open.
-     - Nothing yet.
+     - The start-up bench reads the overshoot against the loop's target, half of ``vamp - vaml`` from the same run, and gives no figure when the envelope ends more than 5% under the target, or peaks more than 2% over it in the last 50 us. It ran first on the unrepaired netlist.
+     - Row startup_overshoot_fast; the unrepaired run in the design notes ("Start-up at code 32: the preset loss").

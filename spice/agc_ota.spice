@@ -106,10 +106,12 @@ xrb10 rb9 vss vss sky130_fd_pr__res_high_po_0p35 l=200
 * integrating capacitor, about 19 pF, bottom plate on the proportional path's load
 xci vctrl vb sky130_fd_pr__cap_mim_m3_1 w=97 l=97 $ zero near 0.7 kHz, a tenth of the 7.8 kHz crossover (agc_ota_ac, tt)
 
-* vctrl0 replica, four copies of the loss tail at 375 nA each: 1.5 times the tail at which
-* gl equals gx, because the regulated loop settles there at code 32 (the VDTA's excess phase adds
-* negative conductance at vi)
-xmrs1 rs iba vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twelve units, 1.5 uA
+* vctrl0 replica, four copies of the loss tail at 500 nA each: twice the tail at which gl
+* equals gx. The VDTA's excess phase adds a negative conductance at vi that grows with the
+* untrimmed frequency at code 32 and varies with mismatch, so the loop settles at 1.2 to over 2
+* times that tail. The preset starts from the side of too much loss at every corner and
+* sample, so the envelope dips and recovers rather than overshooting.
+xmrs1 rs iba vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sixteen units, 2 uA
 xmrs2 rs iba vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xmrs3 rs iba vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xmrs4 rs iba vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
@@ -121,6 +123,10 @@ xmrs9 rs iba vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.5
 xmrs10 rs iba vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xmrs11 rs iba vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xmrs12 rs iba vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmrs13 rs iba vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmrs14 rs iba vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmrs15 rs iba vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmrs16 rs iba vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xmrsw rd runbd rs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica runs only while run is low
 
 * the replica turns off about 1 us after run rises, so vc0 holds until the preset switches are open
@@ -128,7 +134,7 @@ xmdp runbd run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 xmdn runbd run dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch of the slow pull-down
 xmds dn iba vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 125 nA into 100 fF
 xcd runbd vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
-xmrd rd rd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.5 uA
+xmrd rd rd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA
 xmro vc0 rd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmrd
 xmc1 vc0 vc0 rr0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the loss tail device
 xmc2 vc0 vc0 rr0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy

@@ -6,7 +6,8 @@ import sys
 
 BASE_UNITS = 52
 BITS = 6
-REFERENCE_UNITS = 31
+SINK_UNITS = 13
+REFERENCE_UNITS = 93
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -60,8 +61,9 @@ def netlist():
     for unit in range(1, 9):
         lines += sink(f"nref{unit}", "iref")
     lines += ["", "* Sinks for the p side",
-              f"* four units, 0.5 uA into the {REFERENCE_UNITS}-unit reference, so each unit carries iref/{2 * REFERENCE_UNITS}"]
-    for unit in range(1, 5):
+              f"* {SINK_UNITS} units, {SINK_UNITS * 0.125:g} uA into the {REFERENCE_UNITS}-unit reference, so each unit "
+              f"carries iref/{8 * REFERENCE_UNITS / SINK_UNITS:.1f}"]
+    for unit in range(1, SINK_UNITS + 1):
         lines += sink(f"nsink{unit}", "vbp")
     lines += ["* one unit, 125 nA into the cascode bias diode", *sink("ncas", "vcp"), ""]
 

@@ -123,6 +123,16 @@ class Settling(unittest.TestCase):
         self.assertAlmostEqual(overshoot, 20.0, delta=1e-6)
         self.assertAlmostEqual(t90, 60e-6, delta=1e-9)
 
+    def test_dip_after_the_first_rise_counts(self):
+        ends = np.arange(1, 41) * 10e-6
+        amplitudes = np.concatenate([[0.095, 0.1, 0.07, 0.06, 0.08, 0.092, 0.088, 0.095], np.full(32, 0.1)])
+        t90, overshoot, _ = waves.settling(ends, amplitudes, 0.0, 300e-6)
+        self.assertAlmostEqual(t90, 80e-6, delta=1e-9)
+        self.assertEqual(overshoot, 0.0)
+        # the same dip in a later order of cycles moves t90 with it
+        t90, _, _ = waves.settling(ends, np.roll(amplitudes, 3), 35e-6, 300e-6)
+        self.assertAlmostEqual(t90, 75e-6, delta=1e-9)
+
     def test_never_settling_fails(self):
         ends = np.arange(1, 11) * 10e-6
         with self.assertRaises(waves.MeasureError):

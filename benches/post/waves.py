@@ -132,12 +132,16 @@ def cycle_amplitudes(time, value, centre):
 
 
 def settling(ends, amplitudes, start, settled_from):
-    """t90 after start and the envelope's overshoot over its settled value, from cycle amplitudes."""
+    """t90 after start and the envelope's overshoot over its settled value, from cycle amplitudes.
+
+    t90 is where the envelope reaches 90% of its settled value to stay: a dip below 90% after a
+    first rise counts, so the end of the last cycle under 90% sets it."""
     after = ends > start
     if not np.any(ends >= settled_from):
         raise MeasureError("no cycle in the settled span")
     settled = float(np.mean(amplitudes[ends >= settled_from]))
-    reached = np.nonzero(after & (amplitudes >= 0.9 * settled))[0]
+    low = np.nonzero(after & (amplitudes < 0.9 * settled))[0]
+    reached = np.nonzero(after)[0] if low.size == 0 else np.arange(low[-1] + 1, amplitudes.size)
     if reached.size == 0:
         raise MeasureError("the envelope never reaches 90% of its settled value")
     t90 = float(ends[reached[0]] - start)

@@ -386,3 +386,52 @@ The system bench at fast on the extracted core (`signoff sim signoff/imagquad.to
 | `env_overshoot_pct` (%) | 15.3 | 22.2 |
 
 The start-up overshoot at fast now misses its row (at most 20). It is the first start that overshoots, from code 32 (the envelope peaks near 132 mV against 108 mV settled), while the re-enable at the trimmed code reads 14.5%. This is the preset's error of finding D2 in the design review. The core's growth at code 32 rises with gm and with the code-32 frequency, and both rose at fast. The repair of the second harmonic therefore needs the preset's repair for that finding before it can be merged, or the same run at fast again after it.
+
+## Start-up at code 32: the preset loss
+Figures here are from the start-up bench (benches/startup.sp, `signoff sim signoff/imagquad.toml startup --corner fast --samples 10`, and single runs at tt, slow and fast), from the loss and excess, agc_ota AC, amplitude step and system benches at the corner named, and from copies of the start-up bench's run folders rerun with more nodes saved. Every run simulates the drawn core as extracted and the other blocks on their schematics.
+
+The start-up bench enables the IP at code 32, as the trim logic's reset code does, raises `run` 33 us later and stops 207 us after `run`. It reads each cycle's half peak-to-peak against the loop's own target, half of `vamp - vaml` from the same run, so a record that ends while the envelope still rises cannot read as settled. A record whose last five cycles lie more than 5% from the target, or whose peak more than 2% over the target falls in its last 50 us, gives no figure. It keeps the system bench's sixteen kit buffers, in the same order, ahead of the IP, so a mismatch sample is the same chip in both benches.
+
+On the netlist of revision 4013164 the bench read, over the ten fast samples:
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Peak over the target (%) | 20.2 | 20.5 | 11.7 | 19.2 | 10.2 | 10.6 | 1.4 | 2.3 | 14.9 | 10.4 |
+| End of the record over the target (%) | 7.2 | 8.3 | 3.9 | 7.4 | 2.4 | 3.5 | -0.9 | -0.8 | 6.8 | 3.0 |
+
+Samples 1, 2, 4 and 9 gave no figure, because the envelope still stood 7 to 8% over the target 207 us after `run`, so the row would have failed on them. The same bench at tt and slow (a 400 us record) read a dip to 4.9% and 17.5% under the target and no overshoot.
+
+The cause is the preset of `vctrl`. Its replica gave 1.5 times the loss tail at which the loss equals the excess conductance. The loop needs more where the core's negative conductance is larger, which grows with the untrimmed frequency at code 32 (about 84, 100 and 114 kHz at slow, tt and fast) and with mismatch. Over samples 1 to 4 the preset put `vctrl` at 0.785 to 0.804 V and the loop was still near 0.87 to 0.88 V at the end. The crossings show the same pattern: every crossing with low R and C overshot by 13 to 21% in the system bench, and every one with high R and C by 2 to 6%.
+
+The preset now starts on the side of too much loss at every corner and sample. The replica runs at twice the balance tail (sixteen units of `iba` in place of twelve), so the envelope dips after `run` and the loop pulls it back up, and the overshoot that is left is the small swing of a type-2 loop past its target. The loss and excess bench reads `gl_preset_us` 2.06, 1.94 and 2.19 at tt, slow and fast (1.59, 1.50 and 1.69 before), and the project's loss_preset row now holds 1.6 to 2.6.
+
+Tried and not taken:
+- The integrating capacitor at half its size (68 by 68 um, about 9.4 pF) with the same preset. The dip recovered about twice as fast (at slow, 3.6% under the target 188 us after `run` against 17.3%), and the ten fast samples read 0 to 2.9%. The agc_ota AC bench read 49.5, 53.2 and 46.0 degrees at tt, slow and fast, and the amplitude step bench at fast read 44.5 degrees, under the project's row of 50. The capacitor stays at 19 pF.
+- The start-up bench at `reltol=3e-3`, like the system bench. In fast sample 7, with the half-size capacitor, the positive detector's held sample `vpk` stepped by up to 41 mV each time its sample switch opened, at every period from 60 to 150 us, so `vctrl` fell while the envelope stood 10% over the target and the envelope then swung from 21% under to 20% over. The same run folder rerun at the default `reltol=1e-3` shows no such step and reads a dip to 21.5% and a peak 2.9% under the target, and `chgtol=1e-16` at 3e-3 did not remove it. The rerun at 1e-3 took no longer (3.8 against 4.0 minutes), so the start-up bench keeps the default. The system bench still runs at 3e-3, and its fast figures may hold the same false steps; this has not been checked.
+
+The start-up bench with the new preset, on the netlist that also holds the VDTA change and the trim window below (with the 11-over-78 DAC ratio that preceded the final one), read 2.5, 0, 12.1, 14.5, 5.0, 0, 0, 3.2, 7.0 and 9.1% over the ten fast samples (0 where the envelope only dipped). Sample 4 ended 5.8% over the target, and a first version of the bench, which asked for the end within 5% of the target on both sides, gave it no figure. An envelope that ends over the target after an earlier peak has shown its peak, so the bench now refuses only an end more than 5% under the target. Samples 3 and 4 overshoot because the window change and the VDTA change each raised the untrimmed frequency at fast (code 32 now reads about 132 kHz at fast and 0 C in the range bench), and the core's negative conductance grows with it. The system bench read (`signoff sim signoff/imagquad.toml system --corner fast` and `--corner slow`, with the 11-over-78 DAC ratio that preceded the final one):
+
+| Figure | fast | slow |
+|---|---|---|
+| `trim_code` | 9 | 46 |
+| `f_first_count_khz` (kHz) | 124.42 | 89.77 |
+| `freq_khz` (kHz) | 99.60 | 100.36 |
+| `phase_deg` (deg) | 90.88 | 89.34 |
+| `amp_mv` (mV) | 108.31 | 91.79 |
+| `thd_pct` (%) | 0.34 | 0.21 |
+| `t90_us` (us) | 41.9 | 222.1 |
+| `env_overshoot_pct` (%) | 1.9 | 8.2 |
+
+At slow the envelope now dips after `run` and takes about 200 us to come back, so `t90_us` is set by the re-enable's dip, and the swing back past the target reads 8.2%. The first count at slow read 89.77 kHz against 89.51 kHz at code 32 in the range bench, so the dip moves it by 0.3%, less than a quarter of a code step. `t90_us` now counts a dip under 90% after the first rise: it is the end of the last cycle under 90% of the settled value, not the first cycle over it.
+
+## Trim window: recentred by about 6%
+The window's top (code 63 at slow and 70 C) and bottom (code 0 at fast and 0 C) now have rows of the project's own on the range bench, dac_reach_high_hot (at least 106 kHz) and dac_reach_low_cold (at most 94 kHz), each 2.5 sigma of the untrimmed spread beyond the window. They use `at` on the existing corners, so no row without a corner list runs there. The DAC's unit current rose from iref/62 to iref/57.2: thirteen sink units of 125 nA feed a reference of 93 units (four units and 31 before), and the base of 52 units is unchanged, so the largest step stays at code 0. The range bench (`signoff sim signoff/imagquad.toml range --corner slow --at temp=70` and `--corner fast --at temp=0`) read:
+
+| DAC ratio | Core | Code 63 at slow, 70 C (kHz) | Code 0 at fast, 0 C (kHz) |
+|---|---|---|---|
+| iref/62 (before) | before the cascode change | 100.19 | 87.95 |
+| iref/56.7 (11 sinks, 78 units) | before the cascode change | 106.05 | 93.94 |
+| iref/56.7 | with the cascode change | 106.78 | 94.57 |
+| iref/57.2 (13 sinks, 93 units) | with the cascode change | 106.17 | 94.03 |
+
+The VDTA's top cascode change (section "VDTA second harmonic at the fast corner") raised gm by about 1% at slow and 3% at fast, which widened the spread between the two ends by 2.2%. Together the two rows leave 0.12% of slack, and no ratio of whole units within the DAC's present form puts both inside. Code 0 at fast and 0 C misses by 0.04%, and the row is on the pending list with its figure. A wider window with steps still under 1.5% needs a seventh bit or a base that shrinks with the code (steps equal in frequency rather than in current).
