@@ -34,8 +34,8 @@ vrun run_s 0 pwl(0 0 60u 0 60.02u {vdd})
 rrun run_s run_p 1k
 vc5 c5_s 0 {vdd}
 rc5 c5_s c5_p 1k
-* arm at 1 ms: at slow the envelope creeps for about 800 us after run before it settles
-varm arm_s 0 pwl(0 0 1m 0 1.00002m {vdd})
+* arm at 1.3 ms: at slow the envelope dips after run and creeps back for about 1.1 ms before it settles
+varm arm_s 0 pwl(0 0 1.3m 0 1.30002m {vdd})
 rarm arm_s arm_p 1k
 xben en_p 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xbrun run_p 0 0 vddd vddd run sky130_fd_sc_hd__buf_2
@@ -73,7 +73,7 @@ set num_threads=1
 save v(vi) v(xdut.vcm) v(kick)
 * The same step limit as the system bench. The swing back peaks within 150 us of the kick at
 * every corner, and the measurement refuses a record that ends within 100 us of that peak.
-tran 50n 1.3m 0 100n
+tran 50n 1.6m 0 100n
 linearize v(vi) v(xdut.vcm) v(kick)
 set wr_singlescale
 set wr_vecnames

@@ -22,7 +22,7 @@ ROOT = HERE.parent.parent
 CODES = 64
 SWEEP_V = 0.15
 SWEEP_STEP_V = 0.01
-AC_FREQUENCIES = (50e3, 75e3, 100e3, 125e3, 150e3)
+AC_FREQUENCIES = (50e3, 75e3, 100e3, 125e3, 150e3, 175e3)
 CHECKED_CODES = (0, 32, 63)
 BIAS_OUTPUTS = ("ibx", "ibl", "ibp", "ibn", "iba", "ibc")
 

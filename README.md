@@ -33,50 +33,54 @@ The analog top `imagquad_analog` (spice/imagquad_analog.spice) connects the bloc
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone at revision fdd32cd, with an empty HOME, and the run at revision d4730ff gave every one of them again to the last digit printed. It ended in SIGNOFF PASS for imagquad, with all 32 spec items met and its three planted faults caught, and for vdta_core. It runs the decks, corners and fixed seeds of `signoff run signoff/imagquad.toml`. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance. The fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
+The figures below come from the sign-off run of `.ci/run` on a clean clone at revision 736868e, with an empty HOME. It ended in SIGNOFF FAIL for imagquad (30 of 35 spec items met, 2 of 3 faults caught) and SIGNOFF PASS for vdta_core. Two benches gave no value there and were changed after it, as the notes under the table say. It runs the decks, corners and fixed seeds of `signoff run signoff/imagquad.toml`. The system, start-up, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance. The fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow, except the start-up bench's, which are those of ten samples at fast. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
 
-The system bench now drives the logic's clock from a digital oscillator and keeps ngspice's trtol of 7, which halves its Newton iterations (doc/design_notes.md, "CI time: the system deck's step control"). At tt, at fast and on slow samples 1 and 2, every figure moved by less than a tenth of its margin against the committed deck of revision 745782e. Over the ten slow samples, one search now ends at code 50, a code below the earlier range, and the frequency after trim spreads over 99.60 to 100.65 kHz against 99.73 to 100.53 kHz. The range, amplitude step and model benches gave the same figures as the two `signoff sim` runs at revision 745782e to the last digit printed.
+Three changes of this revision moved the figures against the earlier run at d4730ff (doc/design_notes.md, "Start-up at code 32: the preset loss", "Trim window: recentred by about 6%" and "VDTA second harmonic at the fast corner"):
+- The amplitude loop's preset gives twice the balance loss, so the envelope dips after `run` instead of overshooting at fast. The start-up to 90% is now read to stay, so the dip sets it at tt and slow.
+- The DAC's unit current rose by about 9%, so every code gives about 6.5% more frequency and the trim codes moved down.
+- The VDTA's top cascode replica is longer, which takes THD at fast from 0.89 to 0.34%.
+Adding DAC units also changed the mismatch draws of every later device, so the ten slow samples are other chips than before.
 
-| Figure | Limit | tt | slow | fast | Over ten slow mismatch samples | Bench |
+| Figure | Limit | tt | slow | fast | Over the mismatch samples | Bench |
 |---|---|---|---|---|---|---|
-| Enable to trim done (us) | at most 1200 | 1158.2 | 1073.2 | 1000.2 | 1061.2 to 1092.2 | system |
-| Trim code found | 1 to 62 | 32 | 56 | 18 | 50 to 60 | system |
-| Frequency after trim (kHz) | 98 to 102 | 99.99 | 100.16 | 99.90 | 99.60 to 100.65 | system |
-| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.92 | 89.33 | 90.64 | 89.18 to 89.41 | system |
-| Amplitude of `vi` (mV peak) | 85 to 115 | 100.21 | 91.91 | 107.86 | 90.11 to 93.67 | system |
-| THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.28 | 0.22 | 0.89 | 0.16 to 0.32 | system |
-| Start-up to 90% amplitude (us) | at most 500 | 41.8 | 41.8 | 41.8 | 41.7 to 41.9 | system |
-| Supply current after trim (uA) | at most 50, tt only | 29.0 | | | | system |
-| Envelope overshoot (%) | at most 20 | 2.7 | 1.8 | 15.3 | 0.7 to 4.8 | system |
-| Frequency of the first count at code 32 (kHz) | reported | 99.95 | 84.06 | 113.95 | 81.9 to 86.9 (1.63% one sigma) | system |
-| Amplitude loop margin from a kick of the settled envelope (deg) | at least 50 (the project's own row) | 63.2 | 67.2 | 63.8 | not run | amp_step |
-| Size of that kick (%) | -15 to -5 (the project's own row) | -7.4 | -6.7 | -7.9 | not run | amp_step |
-| Frequency at code 0 (kHz) | at most 98 | 70.64 | 59.04 | 80.20 | | range |
-| Frequency at code 63 (kHz) | at least 102 | 123.30 | 104.17 | 140.66 | | range |
-| Frequency at code 32, untrimmed (kHz) | reported | 99.96 | 84.14 | 113.87 | | range |
-| Loss at the preset (uS) | 1.2 to 2 (the project's own row) | 1.59 | 1.50 | 1.69 | | loss_excess_dc |
-| Largest step between codes (%), at code 0 at every corner | at most 1.5 | 1.44 | 1.47 | 1.46 | | model |
-| Model against transistors, worst of codes 0, 32 and 63 (%) | at most 3 | 0.06 | 0.56 | 0.24 | | model |
+| Enable to trim done (us) | at most 1200 | 1030.2 | 1067.2 | 987.2 | 1043.2 to 1063.2 | system |
+| Trim code found | 1 to 62 | 24 | 46 | 9 | 44 to 50 | system |
+| Frequency after trim (kHz) | 98 to 102 | 99.54 | 99.77 | 98.97 | 99.70 to 100.44 | system |
+| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.97 | 89.34 | 90.88 | 89.25 to 89.45 | system |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 100.46 | 91.48 | 108.34 | 91.01 to 94.10 | system |
+| THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.26 | 0.21 | 0.34 | 0.16 to 0.30 | system |
+| Start-up to 90% amplitude, to stay (us) | at most 500 | 153.2 | 233.3 | 42.0 | 202.1 to 243.6 | system |
+| Supply current after trim (uA) | at most 50, tt only | 30.0 | 31.1 | 30.8 | 31.1 to 32.0 | system |
+| Envelope overshoot (%) | at most 20 | 1.6 | 7.6 | 1.8 | 3.3 to 12.5 | system |
+| Frequency of the first count at code 32 (kHz) | reported | 106.09 | 89.21 | 123.69 | 87.20 to 90.75 | system |
+| Amplitude loop margin from a kick of the settled envelope (deg) | at least 50 (the project's own row) | 66.2 | no value (see below) | 75.4 | not run | amp_step |
+| Size of that kick (%) | -15 to -5 (the project's own row) | -7.4 | no value (see below) | -8.6 | not run | amp_step |
+| Overshoot after the preset start at code 32, over the loop's target (%) | at most 20 (the project's own row) | | | | 0.0 to 7.1 over ten fast samples | startup |
+| Frequency at code 0 (kHz) | at most 98 | 75.40 | 62.82 | 88.01 | | range |
+| Frequency at code 63 (kHz) | at least 102 | 130.67 | 110.35 | 151.76 | | range |
+| Code 63 at slow and 70 C (kHz) | at least 106 (the project's own row) | | 106.17 | | | range |
+| Code 0 at fast and 0 C (kHz) | at most 94 (the project's own row) | | | 94.03 (missed, on the pending list) | | range |
+| Frequency at code 32, untrimmed (kHz) | reported | 106.21 | 89.31 | 123.67 | | range |
+| Loss at the preset (uS) | 1.6 to 2.6 (the project's own row) | 2.06 | 1.94 | 2.19 | | loss_excess_dc |
+| Largest step between codes (%), at code 0 at every corner | at most 1.5 | 1.42 | 1.45 | 1.41 (see below) | | model |
+| Model against transistors, worst of codes 0, 32 and 63 (%) | at most 3 | 0.23 | 0.39 | 0.16 (see below) | | model |
 | VDTA and capacitor core area (um2) | reported | 109,441 (bounding box of the drawn core) | | | | layout |
+
+Two benches of that run gave no value, and the following revision changed them (doc/design_notes.md, "Failures of the clean-clone run at 736868e"). The whole of `.ci/run` has not been run on that revision:
+- The model bench at fast stopped because code 63 now lies above its 150 kHz AC sweep, which lost dac_step and model_agreement at fast and made the DAC-weight fault uncatchable. The sweep now reaches 175 kHz, and `signoff sim signoff/imagquad.toml model --corner fast` read a largest step of 1.41% and an agreement of 0.16% (the fast column above). The tt and slow figures are those of the CI run, with the narrower sweep.
+- The amplitude step bench at slow found the envelope still drifting by 0.77% before its kick at 1 ms (at most 0.5%), because the new preset's dip at code 32 creeps back over about 1 ms. The kick now comes at 1.3 ms, and the run ends at 1.6 ms. Runs of the changed bench at tt, slow and fast were started and had not finished when this was written, so it has no figure yet.
 
 The trim logic's rows (testbench, reset test and flow) are given in their own sections below. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum over the corners, the crossings and the mismatch samples, with the main curves and a noise estimate. The loss at the preset comes from the loss and excess bench (`signoff sim signoff/imagquad.toml loss_excess_dc --corner tt,slow,fast`), whose netlists this change left as they were.
 
-The amplitude loop now meets its rows at every corner and over the slow samples. Its proportional path drives a resistor in place of a diode, which gives a gain of about 5 over plus and minus 0.5 V, and its integrator runs four times as fast (doc/design_notes.md, "Amplitude loop: a linear proportional path and a faster integrator"). Before, the full run at revision 01c8da3 read these figures:
-- 49.6% of overshoot at fast, from a preset of the loop's control voltage that is right at tt only;
-- a sag after `run` at slow that crept back over about 1 ms;
-- a slow amplitude of 82.8 to 91.9 mV over the samples.
-
-The fast corner's 15.3% is still the figure nearest its limit.
+The amplitude loop meets its rows at every corner and over the slow samples. Its proportional path drives a resistor, which gives a gain of about 5 over plus and minus 0.5 V (doc/design_notes.md, "Amplitude loop: a linear proportional path and a faster integrator"). Its preset starts on the side of too much loss: on the netlist before this change, the start-up bench read 1.4 to 20.5% of overshoot over the ten fast samples, and four of them had not settled by the end of its record.
 
 The drawn core alone is signed off by `signoff run signoff/vdta_core.toml` (SIGNOFF PASS): Magic and KLayout DRC, LVS, and the lag of `vq` behind `vi` through gmF at 100 kHz on the extracted core, 90.08, 89.34 and 90.83 degrees at tt, slow and fast (88.5 to 91.5).
 
 ![vdta_core layout](doc/vdta_core_layout.png)
 
-The crossings of the specification's ranges are in doc/crossings.md (`make crossings` on this netlist; every run gave figures). Two rows miss there, each at one crossing, and both are on the pending list:
-- the envelope's overshoot, 20.9% at ss_low_rc_hot (101.5% with the old loop);
-- the frequency at code 63, 100.19 kHz at slow_hot_low, where the search still ends inside the window, at code 62 with 99.76 kHz.
+The crossings of the specification's ranges in doc/crossings.md were run (`make crossings`) before the preset, trim window and VDTA changes of this revision, and have not been run on this netlist. Two rows missed there, each at one crossing: the envelope's overshoot, 20.9% at ss_low_rc_hot, and the frequency at code 63, 100.19 kHz at slow_hot_low. Both ends of the trim window now have rows of their own on the range bench (dac_reach_high_hot and dac_reach_low_cold), and the pending list keeps the crossings.
 
-The shortest bench of each block gives these figures at tt (`signoff sim signoff/imagquad.toml BENCH --corner tt`, one bench at a time on this revision; vdta_dc and vdta_ac simulate the drawn core as extracted by Magic, the other benches their blocks' schematics):
+The shortest bench of each block gives these figures at tt (`signoff sim signoff/imagquad.toml BENCH --corner tt`, one bench at a time; vdta_dc and vdta_ac simulate the drawn core as extracted by Magic, the other benches their blocks' schematics). The bias_dac, agc_ota and loss_pair rows were run on revision 736868e. The other rows are of earlier revisions whose netlists of those blocks were the same, and the VDTA's benches still bias the core at the DAC currents of the window before 736868e:
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
@@ -84,18 +88,18 @@ The shortest bench of each block gives these figures at tt (`signoff sim signoff
 | vdta_core | n, the exponent of gm against bias current | 0.736 | vdta_dc |
 | vdta_core | large-signal gm rise at 100 mV (%) | 3.0 | vdta_dc |
 | vdta_core | third harmonic of the output current at 100 mV, gmF and gmS (%) | 0.69, 0.86 | vdta_ac |
-| bias_dac | output at codes 0, 26 and 63 (uA) | 0.843, 1.265, 1.865 | bias_dac_dc |
+| bias_dac | output at codes 0, 26 and 63 (uA) | 0.913, 1.370, 2.020 | bias_dac_dc |
 | bias_dac | largest and smallest step between codes (%) | 1.92, 0.88 | bias_dac_dc |
 | ref_ladder | `vcm`, `vamp - vcm`, `vcm - vaml` | 0.900 V, 99.77 mV, 99.77 mV | ref_ladder |
 | ref_ladder | preset taps settled to 1 mV after enable (us) | 16.8 | ref_ladder |
 | comparator | hysteresis (mV), delays (ns) | 10.2, 388 and 401 | comparator |
 | peak_detector | error of the positive and negative detectors at 100 mV and 100 kHz (mV) | 0.41, -0.50 | peak_detector |
 | peak_detector | step of `vi` as each track switch closes (mV) | 0.15, -0.18 | peak_detector |
-| agc_ota | loop crossover (kHz), zero (kHz), phase margin with a full period of detector delay (deg) | 7.79, 0.71, 55.3 | agc_ota_ac |
-| loss_pair | gx, and gl at the preset `vctrl0` (uS) | 1.04, 1.59 | loss_excess_dc |
+| agc_ota | loop crossover (kHz), zero (kHz), phase margin with a full period of detector delay (deg) | 7.88, 0.71, 55.1 | agc_ota_ac |
+| loss_pair | gx, and gl at the preset `vctrl0` (uS) | 1.04, 2.06 | loss_excess_dc |
 | core with the excess and loss pairs | noise current into `vi` and `vq` at 100 kHz (pA/rtHz), and the linear estimate of phase noise at 1 kHz offset (dBc/Hz) | 2.27, 2.06, -79.9 | noise |
 
-Re-enables after a 10 us and a 200 us disable, a supply ramp with `en` high and a large amplitude disturbance are recorded in doc/mode_changes.md (`make mode-changes` at tt, extracted core, written at revision c3b8b75 while only documents differed from it; its reference waveform was the tt system run of the full run at 6af6db5). Those runs had the old amplitude loop (a diode-loaded proportional path and an integrator four times slower) and were not run again on this netlist.
+Re-enables after a 10 us and a 200 us disable, a supply ramp with `en` high and a large amplitude disturbance are recorded in doc/mode_changes.md (`make mode-changes` at tt, extracted core, written at revision c3b8b75 while only documents differed from it; its reference waveform was the tt system run of the full run at 6af6db5). Those runs had the old amplitude loop (a diode-loaded proportional path and an integrator four times slower) and the old preset, and were not run again on this netlist; the pending list keeps them.
 
 The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -166,7 +170,7 @@ It builds the logic and the generated netlists, runs the unit tests of the wavef
 
 ### How long CI takes
 
-`.ci/run` on a clean clone at revision d4730ff took 4,986 s (83 minutes) on 8 cores and 468 CPU minutes, the user and system time of the whole run (`/usr/bin/time` and the times that .ci/run prints at its end). That is over the specification's aim of 30 minutes, and over the 200 CPU minutes within which a machine with 2 cores would finish CI in 2 hours. Each simulation runs on one thread at full load, so the wall time of a run, from its files' times, stands for its CPU time: the thirteen system runs took 314 minutes of it (1,253 to 1,668 s each), the three amplitude step runs 87 (1,570 to 2,025 s), and the three range runs 25 (435 to 567 s). The model bench at three corners (184 to 234 s of wall time a corner, with several simulations at once), its rerun under the DAC-weight fault (383 s), the other two faults, the flow, the logic testbenches and the unit tests share the remaining 42 CPU minutes. The same decks at revision fdd32cd, with the amplitude step bench 300 us longer, had taken 4,075 s and 380 CPU minutes, the system runs 1,000 to 1,380 s each, and gave the same figures to the last digit printed: the CPU time of an unchanged deck moves by a fifth or more from one run of the machine to another. A system run cannot be made much cheaper without changing what it checks, because its Newton iterations follow the simulated time (doc/design_notes.md, "CI time: the system deck's step control"). The pending row ci_time keeps these figures.
+`.ci/run` on a clean clone at revision 736868e took 5,771 s (96 minutes) on 8 cores and 631 CPU minutes, the user and system time of the whole run (`/usr/bin/time`). That is over the specification's aim of 30 minutes, and over the 200 CPU minutes within which a machine with 2 cores would finish CI in 2 hours. Each simulation runs on one thread at full load, so the wall time of a run, from its files' times, stands for its CPU time: the thirteen system runs took 412 minutes of it (1,689 to 2,182 s each), the three amplitude step runs 95 (1,775 to 2,081 s), the five range runs 52 (383 to 734 s), the ten start-up runs 30 (158 to 214 s) and the model bench 14 (236 to 307 s of wall time a corner, with several simulations at once). The amplitude step bench now runs 300 us longer. The same decks' system runs took 1,253 to 1,668 s each at revision d4730ff, so this run's machine was slower, or its new netlist costs more; this has not been separated. A system run cannot be made much cheaper without changing what it checks, because its Newton iterations follow the simulated time (doc/design_notes.md, "CI time: the system deck's step control"). The pending row ci_time keeps these figures.
 
 ## Trim logic verification
 

@@ -67,34 +67,35 @@ The figures below are at the trimmed code, with 2 pF at `vi` and 1 pF at `vq`. M
 - fast: ff, 1.98 V, 70 C, low R and C.
 
 Sources of the figures:
-- **Corners, mismatch and model:** the sign-off run of `.ci/run` on a clean clone at revision fdd32cd, which ran the decks and fixed seeds of `signoff run signoff/imagquad.toml` and ended in SIGNOFF PASS. That run took 68 minutes on 8 cores and 380 CPU minutes. The same run at revision d4730ff, with the amplitude step bench 300 us shorter, gave every figure here again to the last digit printed, and took 83 minutes and 468 CPU minutes. The system, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic.
-- **Crossings:** the last column gives the range over the eight crossings from `make crossings` on this netlist (doc/crossings.md), in which every run gave figures. Those runs used the system deck before its clock became a digital oscillator.
+- **Corners, mismatch and model:** the sign-off run of `.ci/run` on a clean clone at revision 736868e, which ran the decks and fixed seeds of `signoff run signoff/imagquad.toml` and took 96 minutes on 8 cores and 631 CPU minutes. It ended in SIGNOFF FAIL: the model bench at fast and the amplitude step bench at slow gave no value, and both were changed in the next revision. The model's fast figures come from `signoff sim signoff/imagquad.toml model --corner fast` on that revision. The system, start-up, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic.
+- **Crossings:** the last column gives the range over the eight crossings from `make crossings` on the netlist before this revision's changes to the preset, the trim window and the VDTA (doc/crossings.md). It has not been run on this netlist.
 
 | Parameter | Limit | Minimum | Typical (tt) | Maximum | Where the extremes lie | Over the crossings |
 |---|---|---|---|---|---|---|
-| Frequency after trim (kHz) | 98 to 102 | 99.60 | 99.99 | 100.65 | slow samples 9 and 6 | 99.76 to 100.3 |
-| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.18 | 89.92 | 90.64 | slow sample 8, fast | 89.19 to 90.83 |
-| Amplitude of `vi` (mV peak) | 85 to 115 | 90.11 | 100.21 | 107.86 | slow sample 8, fast | 90.03 to 109.4 |
-| Amplitude of `vq` (mV peak) | | 86.95 | 99.49 | 107.18 | slow sample 8, fast | 89.17 to 108.8 |
-| THD of `vi` (%) | at most 2 | 0.16 | 0.28 | 0.89 | slow sample 2, fast | 0.20 to 0.90 |
-| Start-up to 90% amplitude at the trimmed code (us) | at most 500 | 41.7 | 41.8 | 41.9 | slow samples 7 and 4 | 41.8 to 41.9 |
-| Enable to `done` (us) | at most 1200 | 1000 | 1158 | 1158 | fast, tt | 984 to 1104 |
-| Supply current after trim (uA) | at most 50 at tt | 29.0 | 29.0 | 30.8 | tt, slow sample 7 | 27.2 to 33.7 |
-| Envelope overshoot after start-up (%) | at most 20 | 0.7 | 2.7 | 15.3 | slow sample 1, fast | 1.7 to 20.9 (missed at ss_low_rc_hot) |
-| Amplitude loop margin from a kick (deg) | at least 50 | 63.2 | 63.2 | 67.2 | tt, slow | not run |
-| Final trim code | 1 to 62 | 18 | 32 | 60 | fast, slow sample 5 | 10 to 62 |
-| Frequency at code 32, untrimmed (kHz) | | 84.14 | 99.96 | 113.87 | slow, fast | 81.11 to 124.0 |
-| Frequency at code 0 (kHz) | at most 98 | 59.04 | 70.64 | 80.20 | slow, fast | 57.16 to 87.95 |
-| Frequency at code 63 (kHz) | at least 102 | 104.17 | 123.30 | 140.66 | slow, fast | 100.2 (missed at slow_hot_low) to 152.8 |
-| Largest frequency step between codes (%, model) | at most 1.5 | 1.44 | 1.44 | 1.47 | tt, slow, both between codes 0 and 1 | not run |
-| Model against transistors at codes 0, 32 and 63 (%) | at most 3 | 0.06 | 0.06 | 0.56 | tt, slow | not run |
+| Frequency after trim (kHz) | 98 to 102 | 98.97 | 99.54 | 100.44 | fast, slow sample 3 | 99.76 to 100.3 (before this revision's changes) |
+| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.25 | 89.97 | 90.88 | slow sample 7, fast | 89.19 to 90.83 (before this revision's changes) |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 91.01 | 100.46 | 108.34 | slow sample 6, fast | 90.03 to 109.4 (before this revision's changes) |
+| Amplitude of `vq` (mV peak) | | 89.16 | 99.72 | 107.67 | slow sample 6, fast | 89.17 to 108.8 (before this revision's changes) |
+| THD of `vi` (%) | at most 2 | 0.16 | 0.26 | 0.34 | slow sample 4, fast | 0.20 to 0.90 (before this revision's changes) |
+| Start-up to 90% amplitude at the trimmed code, to stay (us) | at most 500 | 42.0 | 153.2 | 243.6 | fast, slow sample 1 | not run |
+| Enable to `done` (us) | at most 1200 | 987 | 1030 | 1067 | fast, slow | 984 to 1104 (before this revision's changes) |
+| Supply current after trim (uA) | at most 50 at tt | 30.0 | 30.0 | 32.0 | tt, slow sample 7 | 27.2 to 33.7 (before this revision's changes) |
+| Envelope overshoot after start-up (%) | at most 20 | 1.6 | 1.6 | 12.5 | tt, slow sample 8 | 1.7 to 20.9 (before this revision's changes) |
+| Overshoot at code 32 over the loop's target, ten fast samples (%) | at most 20 | 0.0 | | 7.1 | start-up bench | not run |
+| Amplitude loop margin from a kick (deg) | at least 50 | 66.2 | 66.2 | 75.4 | tt, fast (slow gave no value) | not run |
+| Final trim code | 1 to 62 | 9 | 24 | 50 | fast, slow sample 5 | not run |
+| Frequency at code 32, untrimmed (kHz) | | 89.31 | 106.21 | 123.67 | slow, fast | not run |
+| Frequency at code 0 (kHz) | at most 98 (at most 94 at fast and 0 C) | 62.82 | 75.40 | 94.03 | slow, fast at 0 C (missed) | not run |
+| Frequency at code 63 (kHz) | at least 102 (at least 106 at slow and 70 C) | 106.17 | 130.67 | 151.76 | slow at 70 C, fast | not run |
+| Largest frequency step between codes (%, model) | at most 1.5 | 1.41 | 1.42 | 1.45 | fast, slow, all between codes 0 and 1 | not run |
+| Model against transistors at codes 0, 32 and 63 (%) | at most 3 | 0.16 | 0.23 | 0.39 | fast, slow | not run |
 
 Where these figures come from:
 - The frequency at codes 0, 32 and 63 comes from the range bench (the code forced, 360 us from the preset).
 - The model's rows come from the model bench, and the margin from the amplitude step bench.
 - The other rows of the transistors come from the system bench.
 
-The untrimmed frequency spreads by 1.63% (one sigma over the mean) over the ten slow mismatch samples: the first count at code 32 reads 81.9 to 86.9 kHz, against 84.06 kHz nominal.
+The untrimmed frequency spreads by 1.35% (one sigma over the mean) over the ten slow mismatch samples: the first count at code 32 reads 87.20 to 90.75 kHz, against 89.21 kHz nominal.
 
 A figure marked missed is outside the specification's limit and is on the project's pending list (signoff/pending) with its cause.
 

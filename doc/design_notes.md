@@ -435,3 +435,15 @@ The window's top (code 63 at slow and 70 C) and bottom (code 0 at fast and 0 C) 
 | iref/57.2 (13 sinks, 93 units) | with the cascode change | 106.17 | 94.03 |
 
 The VDTA's top cascode change (section "VDTA second harmonic at the fast corner") raised gm by about 1% at slow and 3% at fast, which widened the spread between the two ends by 2.2%. Together the two rows leave 0.12% of slack, and no ratio of whole units within the DAC's present form puts both inside. Code 0 at fast and 0 C misses by 0.04%, and the row is on the pending list with its figure. A wider window with steps still under 1.5% needs a seventh bit or a base that shrinks with the code (steps equal in frequency rather than in current).
+
+Other figures of the change:
+- The frequency rises as about I^0.64 at code 63 at slow and 70 C but I^0.74 at code 0 at fast and 0 C, so the window moves by only about 0.2% of current between the two rows.
+- A base of 51 units in place of 52 (8 sinks into 56 units), tried before the cascode change, gave the two rows about 0.5% and 0.3% of margin (106.33 and 93.46 kHz), but the model bench's largest step rose to 1.448, 1.482 and 1.463% at tt, slow and fast, against 1.421, 1.452 and 1.437% with 52 units. It was not taken.
+- The DAC's outputs at tt are 0.913, 1.370 and 2.020 uA at codes 0, 26 and 63, and its supply current 4.50 uA, against 0.843, 1.265, 1.865 and 3.16 uA before (bias_dac_dc, tt).
+- With 2.02 uA at code 63, the VDTA's n pair units keep 44.1 mV of saturation margin at ss, 1.62 V, 0 C with high R and C and 100 mV on each input (50.5 mV at the old 1.85 uA), in DC decks of the VDTA schematic outside the configuration. Code 63 still oscillates at slow (110.33 kHz) and at slow and 70 C.
+- The VDTA's own benches (vdta_dc, vdta_ac and vdta_core_phase) still bias the core at the old DAC currents of codes 0, 26 and 63, so their tables above describe those currents.
+
+## Failures of the clean-clone run at 736868e
+`.ci/run` on a clean clone of revision 736868e gave no value for four rows, and two benches were changed after it:
+- The model bench at fast stopped with "152166 Hz lies outside the AC sweep". The recentred window puts code 63 at fast near 152 kHz, above the 150 kHz top of the AC sweep that the core's admittances are read from. The sweep now runs from 50 to 175 kHz in six points.
+- The amplitude step bench at slow stopped because the envelope still drifted by 0.77% over the 200 us before the kick at 1 ms (at most 0.5%). With the preset on the side of too much loss, the envelope at code 32 at slow dips after `run` and creeps back over about 1 ms. From that run's record, the drift over the 200 us before a kick falls from 1.09% at 0.9 ms to 0.78% at 1 ms. The kick now comes at 1.3 ms, and the run ends at 1.6 ms.
