@@ -68,7 +68,7 @@ Adding DAC units also changed the mismatch draws of every later device, so the t
 
 Two benches of that run gave no value, and the following revision changed them (doc/design_notes.md, "Failures of the clean-clone run at 736868e"). The whole of `.ci/run` has not been run on that revision:
 - The model bench at fast stopped because code 63 now lies above its 150 kHz AC sweep, which lost dac_step and model_agreement at fast and made the DAC-weight fault uncatchable. The sweep now reaches 175 kHz, and `signoff sim signoff/imagquad.toml model --corner fast` read a largest step of 1.41% and an agreement of 0.16% (the fast column above). The tt and slow figures are those of the CI run, with the narrower sweep.
-- The amplitude step bench at slow found the envelope still drifting by 0.77% before its kick at 1 ms (at most 0.5%), because the new preset's dip at code 32 creeps back over about 1 ms. The kick now comes at 1.3 ms, and the run ends at 1.6 ms. Runs of the changed bench at tt, slow and fast were started and had not finished when this was written, so it has no figure yet.
+- The amplitude step bench at slow found the envelope still drifting by 0.77% before its kick at 1 ms (at most 0.5%), because the new preset's dip at code 32 creeps back over about 1 ms. The kick now comes at 1.3 ms, and the run ends at 1.6 ms. The changed bench (`signoff sim signoff/imagquad.toml amp_step --corner tt,slow`, one run each) read 68.8 and 65.2 degrees from kicks of -7.4 and -6.7% at tt and slow; its run at fast had not finished when this was written.
 
 The trim logic's rows (testbench, reset test and flow) are given in their own sections below. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum over the corners, the crossings and the mismatch samples, with the main curves and a noise estimate. The loss at the preset comes from the loss and excess bench (`signoff sim signoff/imagquad.toml loss_excess_dc --corner tt,slow,fast`), whose netlists this change left as they were.
 
