@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/imagquad_trim.sv
 
-.PHONY: all rtl netlists layout layout-png synth flow test unit logic-test logic-bench signoff ci blocks model mode-changes crossings plots system clean
+.PHONY: all rtl netlists layout layout-png synth flow test unit logic-test logic-bench signoff ci blocks model mode-changes crossings fast-samples plots system clean
 
 all: rtl netlists synth layout
 
@@ -122,6 +122,11 @@ mode-changes: all
 CROSSING_CORES ?= 8
 crossings: all
 	$(PYTHON) scripts/crossings.py doc/crossings.md $(BLOCK_BENCHES) range system -j $(CROSSING_CORES)
+
+# the system bench at fast over the ten mismatch samples, outside CI, written as the last section of
+# doc/crossings.md (review finding D6: THD over the fast samples)
+fast-samples: all
+	$(PYTHON) scripts/fast_samples.py doc/crossings.md -j $(CROSSING_CORES)
 
 # datasheet plots outside CI, from a whole run of signoff/imagquad.toml and doc/crossings.md
 PLOT_RUN ?= build/signoff/imagquad

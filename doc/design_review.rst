@@ -257,8 +257,8 @@ Review of the plan for cheaper CI and the held-out repairs
    * - E3
      - Removing or adding a kit device before the IP gives every device of the IP new mismatch draws, and a lever checked on a short copy at tt sees neither that nor a change of step control at fast.
      - high
-     - Every kit buffer stays in place, with the clock's on a static input, and no unit is merged. Each lever was run full length at tt, at fast and on slow samples 1 and 2 before it was kept, and the trim codes and done times of all four runs stayed the same. The clock bridge on rising edges alone passed its short copy and failed the full runs, and was not taken.
-     - The runs in the design notes ("CI time: the system deck's step control").
+     - Every kit buffer stays in place, with the clock's on a static input. Each lever of the step control was run full length at tt, at fast and on slow samples 1 and 2 before it was kept, and the trim codes and done times of all four runs stayed the same. The clock bridge on rising edges alone passed its short copy and failed the full runs, and was not taken. No unit is widened into one device, but repeated units that share all four nodes are now one kit instance with ``m=N mult=N``: that keeps one unit's corner terms and the spread of the units' sum, and draws fewer numbers, so the mismatch samples are other chips than before. This departs from the plan's fix, which kept the chips; the rows over the samples were rerun on the new chips in CI.
+     - The runs in the design notes ("CI time: the system deck's step control" and "CI time: repeated units as one kit instance").
    * - E4
      - Two crossings added as corners would run every row without a corner list there.
      - high

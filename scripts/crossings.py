@@ -11,6 +11,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import project_config  # noqa: E402
+import fast_samples  # noqa: E402
 
 FOLDER = ROOT / "build" / "crossings"
 CONFIG = FOLDER / "crossings.toml"
@@ -137,7 +138,13 @@ def main():
         sys.exit(f"crossings: {error}")
     found, code = simulate(benches, cores)
     lines, failed = report(benches, found, revision, netlist)
-    output.write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    # keep the section that `make fast-samples` writes at the end
+    old = output.read_text() if output.exists() else ""
+    marker = "\n" + fast_samples.HEADING + "\n"
+    if marker in old:
+        text = fast_samples.replace_section(text, fast_samples.HEADING + "\n" + old.split(marker, 1)[1])
+    output.write_text(text)
     print("\n".join(lines))
     print(f"crossings: {len(found)} runs gave figures, {len(failed)} failed (signoff sim exit {code})")
     sys.exit(1 if failed else 0)

@@ -257,9 +257,9 @@ def main():
              "## Re-enable",
              "",
              "Each copy drops `en` in the settled oscillation after the search, with `keep` high, and "
-             "re-enables it. " + ("The instants at which `en` falls were read from a system bench run at the same "
-                                   f"corner ({given.relative_to(ROOT) if given.is_relative_to(ROOT) else given}), whose deck "
-                                   "matches the reference copy up to 1.36 ms. "
+             "re-enables it. " + ("The instants at which `en` falls were read from the waveform of a system bench "
+                                   "run at the same corner and revision (`MODE_REFERENCE`), whose deck matches the "
+                                   "reference copy up to 1.36 ms. "
                                    if given is not None else "") +
              "t90 runs from the re-enable to the first whole cycle of `vi` at 90% of its "
              "settled amplitude. Overshoot is the largest cycle amplitude over the settled one (the mean "

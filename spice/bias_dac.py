@@ -13,22 +13,29 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 
-def mos(name, drain, gate, source, bulk, model, width, length, fingers=1):
+def mos(name, drain, gate, source, bulk, model, width, length, fingers=1, units=1):
+    """One kit device; units > 1 stands for that many repeated unit devices in parallel.
+
+    The repeated units share all four nodes, so they are written as one kit instance with m=units
+    and mult=units, which the kit's mismatch term divides by: the group draws the mismatch of its
+    units' sum, as the repeated units would, and its corner terms stay those of one unit's width.
+    """
     area = round(0.29 * width, 4)
     perimeter = round(2 * (width + 0.29 * fingers), 4)
-    return (f"{name} {drain} {gate} {source} {bulk} {model} w={width} l={length} nf={fingers} "
+    line = (f"{name} {drain} {gate} {source} {bulk} {model} w={width} l={length} nf={fingers} "
             f"ad={area} as={area} pd={perimeter} ps={perimeter}")
+    return line + (f" m={units} mult={units}" if units > 1 else "")
 
 
-def sink(name, drain):
-    """One n unit: a wide top device over a long bottom device, both on iref."""
-    return [mos(f"x{name}t", drain, "iref", f"m{name}", "vss", NFET, 16, 2),
-            mos(f"x{name}b", f"m{name}", "iref", "vss", "vss", NFET, 4, 8)]
+def sink(name, drain, units=1):
+    """Repeated n units: a wide top device over a long bottom device, both on iref."""
+    return [mos(f"x{name}t", drain, "iref", f"m{name}", "vss", NFET, 16, 2, units=units),
+            mos(f"x{name}b", f"m{name}", "iref", "vss", "vss", NFET, 4, 8, units=units)]
 
 
 def unit_group(name, drain, cascode_gate, output, count):
     """Repeated unit sources on one drain, under one cascode of a 1 um finger per unit."""
-    lines = [mos(f"xu{name}_{unit}", drain, "vbp", "vdd", "vdd", PFET, 1, 8) for unit in range(1, count + 1)]
+    lines = [mos(f"xu{name}", drain, "vbp", "vdd", "vdd", PFET, 1, 8, units=count)]
     lines.append(mos(f"xc{name}", output, cascode_gate, drain, "vdd", PFET, count, 1, count))
     return lines
 
@@ -58,13 +65,11 @@ def netlist():
               "* device near 70 mV, so the sinks copy iref closely while their drains move with vdd.",
               "* The units are four times the area of the bias generator's, because their match sets the frequency.",
               "* eight units at 125 nA keep iref near 0.6 V"]
-    for unit in range(1, 9):
-        lines += sink(f"nref{unit}", "iref")
+    lines += sink("nref", "iref", units=8)
     lines += ["", "* Sinks for the p side",
               f"* {SINK_UNITS} units, {SINK_UNITS * 0.125:g} uA into the {REFERENCE_UNITS}-unit reference, so each unit "
               f"carries iref/{8 * REFERENCE_UNITS / SINK_UNITS:.1f}"]
-    for unit in range(1, SINK_UNITS + 1):
-        lines += sink(f"nsink{unit}", "vbp")
+    lines += sink("nsink", "vbp", units=SINK_UNITS)
     lines += ["* one unit, 125 nA into the cascode bias diode", *sink("ncas", "vcp"), ""]
 
     lines += ["* P reference, low-voltage cascode",

@@ -1,4 +1,7 @@
 * loss_pair
+* Repeated unit devices that share all four nodes are one kit instance with m=N and mult=N: the
+* kit divides its mismatch term by sqrt(mult), so the group draws the mismatch of N units' sum,
+* and its corner terms stay those of one unit's width. On the chip the units stay N devices.
 .subckt loss_pair vdd vss vi vcm vctrl ibl en
 
 * enable complement
@@ -6,14 +9,7 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n width
 
 * terminate ibl and copy it down by eight
-xmref1 ibl ibl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units of the tail mirror unit, pin near 0.6 V
-xmref2 ibl ibl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xmref3 ibl ibl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xmref4 ibl ibl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xmref5 ibl ibl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xmref6 ibl ibl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xmref7 ibl ibl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xmref8 ibl ibl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmref ibl ibl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 $ eight units of the tail mirror unit, pin near 0.6 V
 xmcopy pbias ibl vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 125 nA
 xmoff ibl enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down only
 

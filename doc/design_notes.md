@@ -447,3 +447,10 @@ Other figures of the change:
 `.ci/run` on a clean clone of revision 736868e gave no value for four rows, and two benches were changed after it:
 - The model bench at fast stopped with "152166 Hz lies outside the AC sweep". The recentred window puts code 63 at fast near 152 kHz, above the 150 kHz top of the AC sweep that the core's admittances are read from. The sweep now runs from 50 to 175 kHz in six points.
 - The amplitude step bench at slow stopped because the envelope still drifted by 0.77% over the 200 us before the kick at 1 ms (at most 0.5%). With the preset on the side of too much loss, the envelope at code 32 at slow dips after `run` and creeps back over about 1 ms. From that run's record, the drift over the 200 us before a kick falls from 1.09% at 0.9 ms to 0.78% at 1 ms. The kick now comes at 1.3 ms, and the run ends at 1.6 ms.
+
+## CI time: repeated units as one kit instance
+The clean-clone CI run at 736868e took 631 CPU minutes, and the landing CI of that revision's successor ran past its time limit. Device evaluation takes about 70% of a system run. Of the IP's 876 transistors outside the drawn core (160 in it), 418 were the DAC's, mostly repeated unit devices, and over 100 more were repeated units of the amplitude loop, the detectors, the comparator and the loss and excess transconductors.
+- Repeated units that share all four nodes are now one kit instance with `m=N mult=N`: in the DAC (spice/bias_dac.py: every output group, the 93-unit reference and the 8- and 13-unit sinks) and in the unit arrays of agc_ota, peak_detector, comparator, loss_pair and excess_gm. The DAC fell from 418 to 72 devices, agc_ota from 114 to 50 transistors, and the IP outside the drawn core from 876 to 414 transistors (counted on the netlists, the two detectors twice). The drawn core is not changed.
+- `m=N` repeats the device in ngspice. The kit's mismatch term divides by `sqrt(l*w*mult)`, so `mult=N` gives the group the spread of N independent units' sum, and the corner terms, which use the device's own `w`, stay those of one unit. One wider device would change both.
+- Checks run: 32 units of the DAC's 1 by 8 um p unit against one instance with `m=32 mult=32` gave the same current at tt to seven digits from 0.6 to 1.2 V of gate voltage. Over 30 seeds at tt_mm, the spread of the 32-unit sum was 0.51% and that of the one instance 0.60%; a single unit's is about 2.9%, and the two spreads agree within the 13% uncertainty of 30 samples. The system bench at tt without mismatch gave code 24, done at 1030.2 us, 99.544 kHz, 89.964 degrees, 100.48 mV, 0.258% THD, t90 153.16 us, 1.71% overshoot and 30.00 uA, against 24, 1030.2, 99.54, 89.97, 100.46, 0.26, 153.2, 1.6 and 30.0 in the clean-clone run at 736868e. It took 1,188 s of CPU beside seven other simulations. The start-up bench at fast took 185 s a sample against 286 s, two samples each, side by side.
+- What it changes: each kit device draws its mismatch in netlist order, and fewer instances draw fewer numbers, so every mismatch sample is another chip than before (as the DAC's added units of revision 736868e had already made them). The rows over the slow and fast samples were rerun on the new chips (see the README's CI section).
