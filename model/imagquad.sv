@@ -59,7 +59,7 @@ module imagquad_analog #(
     real g3s_now;
     real gx_now;
 
-    // typical chip: K = 52, units of iref/57.2, n = 0.70, 3% describing-function rise at 100 mV
+    // typical chip: K = 52, units of iref/57.33, n = 0.70, 3% describing-function rise at 100 mV
     task automatic load_typical();
         real current_32;
         real g1_32;
@@ -73,10 +73,10 @@ module imagquad_analog #(
         loop_kp    = 8.7e-6;
         loop_ki    = 2.7e-2;
         hysteresis = 0.01;
-        current_32 = 84.0 * 1.0e-6 / 57.2;
+        current_32 = 84.0 * 1.0e-6 / 57.33;
         g1_32      = 2.0 * PI * 100.0e3 * $sqrt(c1 * c2) / 1.03;
         for (int k = 0; k < CODES; k++) begin
-            dac_current[k] = (52.0 + k) * 1.0e-6 / 57.2;
+            dac_current[k] = (52.0 + k) * 1.0e-6 / 57.33;
             g1_forward[k]  = g1_32 * $pow(dac_current[k] / current_32, 0.70);
             g3_forward[k]  = 4.0 * g1_forward[k];
             g1_feedback[k] = g1_forward[k];

@@ -6,8 +6,8 @@ import sys
 
 BASE_UNITS = 52
 BITS = 6
-SINK_UNITS = 13
-REFERENCE_UNITS = 93
+SINK_UNITS = 18
+REFERENCE_UNITS = 129
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -68,7 +68,7 @@ def netlist():
     lines += sink("nref", "iref", units=8)
     lines += ["", "* Sinks for the p side",
               f"* {SINK_UNITS} units, {SINK_UNITS * 0.125:g} uA into the {REFERENCE_UNITS}-unit reference, so each unit "
-              f"carries iref/{8 * REFERENCE_UNITS / SINK_UNITS:.1f}"]
+              f"carries iref/{8 * REFERENCE_UNITS / SINK_UNITS:.2f}"]
     lines += sink("nsink", "vbp", units=SINK_UNITS)
     lines += ["* one unit, 125 nA into the cascode bias diode", *sink("ncas", "vcp"), ""]
 

@@ -433,8 +433,9 @@ The window's top (code 63 at slow and 70 C) and bottom (code 0 at fast and 0 C) 
 | iref/56.7 (11 sinks, 78 units) | before the cascode change | 106.05 | 93.94 |
 | iref/56.7 | with the cascode change | 106.78 | 94.57 |
 | iref/57.2 (13 sinks, 93 units) | with the cascode change | 106.17 | 94.03 |
+| iref/57.33 (18 sinks, 129 units, now) | with the cascode change | 106.04 | 93.89 |
 
-The VDTA's top cascode change (section "VDTA second harmonic at the fast corner") raised gm by about 1% at slow and 3% at fast, which widened the spread between the two ends by 2.2%. Together the two rows leave 0.12% of slack, and no ratio of whole units within the DAC's present form puts both inside. Code 0 at fast and 0 C misses by 0.04%, and the row is on the pending list with its figure. A wider window with steps still under 1.5% needs a seventh bit or a base that shrinks with the code (steps equal in frequency rather than in current).
+The VDTA's top cascode change (section "VDTA second harmonic at the fast corner") raised gm by about 1% at slow and 3% at fast, which widened the spread between the two ends by 2.2%. Together the two rows leave 0.12% of slack. With 13 sinks into 93 units, code 0 at fast and 0 C missed by 0.04%. Once repeated units cost no simulation time (section "CI time: repeated units as one kit instance"), a finer ratio of whole units became cheap: 18 sinks into 129 units give iref/57.33, 0.18% less current, and both rows pass, code 63 at slow and 70 C by 0.04% and code 0 at fast and 0 C by 0.11% (the same two range runs, on this netlist). The reference then takes 2.25 uA in place of 1.625 uA from the supply. Both margins are thin: a wider window with steps still under 1.5% needs a seventh bit or a base that shrinks with the code (steps equal in frequency rather than in current).
 
 Other figures of the change:
 - The frequency rises as about I^0.64 at code 63 at slow and 70 C but I^0.74 at code 0 at fast and 0 C, so the window moves by only about 0.2% of current between the two rows.
