@@ -76,6 +76,8 @@ def main():
     cores = int(sys.argv[sys.argv.index("-j") + 1]) if "-j" in sys.argv else 8
     if not output.exists():
         sys.exit(f"fast_samples: no {output}; `make crossings` writes it first")
+    revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                              capture_output=True, text=True).stdout.strip() or "unknown"
     command = ["signoff", "sim", "signoff/imagquad.toml", "system", "--corner", "fast", "--samples", str(SAMPLES),
                "-j", str(cores), "--out", str(FOLDER / "out")]
     print("fast_samples: " + " ".join(command), flush=True)
@@ -89,8 +91,6 @@ def main():
         except SampleError as error:
             print(f"fast_samples: {error}")
             runs[run] = None
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                              capture_output=True, text=True).stdout.strip() or "unknown"
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     text = section(runs, revision, stamp)
     output.write_text(replace_section(output.read_text(), text))
