@@ -72,12 +72,12 @@ xload_vq1 0 vq 0 0 sky130_fd_pr__nfet_01v8 w=11 l=11 ad=3.19 as=3.19 pd=22.58 ps
 
 .control
 set num_threads=1
-save v(vi) v(xdut.vcm) v(xdut.vamp) v(xdut.vaml) v(run) v(xdut.vctrl) v(xdut.xagc.vb)
+save v(vi) v(xdut.vcm) v(xdut.vamp) v(xdut.vaml) v(run)
 tran 50n 260u 0 100n
-linearize v(vi) v(xdut.vcm) v(xdut.vamp) v(xdut.vaml) v(run) v(xdut.vctrl) v(xdut.xagc.vb)
+linearize v(vi) v(xdut.vcm) v(xdut.vamp) v(xdut.vaml) v(run)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata startup.dat v(vi) v(xdut.vcm) v(xdut.vamp) v(xdut.vaml) v(run) v(xdut.vctrl) v(xdut.xagc.vb)
+wrdata startup.dat v(vi) v(xdut.vcm) v(xdut.vamp) v(xdut.vaml) v(run)
 .endc
 .end
