@@ -209,13 +209,13 @@ The second landing was read with its netlists, configurations, pending list, dat
    * - D2
      - At fast the envelope overshoots at start-up by 22.5 and 23.7% with the configuration's own seeds 1 and 2, and by 27.1% in a held-out sample, against 20%, because the core's growth at code 32 exceeds the preset loss.
      - high
-     - The preset of ``vctrl`` now gives twice the balance loss (1.5 times before), so the start is on the side of too much loss and the envelope dips after ``run`` instead of overshooting. Before the change the start-up bench read 1.4 to 20.5% over the loop's target on the ten fast samples, and four of them still stood 7 to 8% over it at the end of the record. After it, with the trim window and VDTA changes of D3 and D6, it read 0 to 14.5%. At slow the re-enable's dip sets ``t90_us`` (222 us, against 500).
+     - The preset of ``vctrl`` now gives twice the balance loss (1.5 times before), so the start is on the side of too much loss and the envelope dips after ``run`` instead of overshooting. Before the change the start-up bench read 1.4 to 20.5% over the loop's target on the ten fast samples, and four of them still stood 7 to 8% over it at the end of the record. After it, with the trim window and VDTA changes of D3 and D6, it read 0 to 14.5%, and 0 to 15.2% on the chips that the repeated units written as one kit instance give. At slow the re-enable's dip sets ``t90_us`` (222 us, against 500). The error still depends on the sample: the proportional path's output ``vb`` jumps by some tens of mV, either way, when ``run`` rises and the detectors take their first samples, and sample 2 read 3.4% with 13 sink units into 93 and 15.2% with 18 into 129, 0.18% less DAC current (design notes, "Start-up at code 32 on the new chips"). That part stays open.
      - Row startup_overshoot_fast: the start-up bench over the ten fast samples. The design notes ("Start-up at code 32: the preset loss").
    * - D3
      - At ss, 1.62 V, 70 C with high R and C, code 63 gives 100.19 kHz (at least 102 is needed) and six held-out samples give 98.23 to 101.84 kHz.
      - high
-     - The DAC's unit current rose from iref/62 to iref/57.2, about 6.5% more frequency at every code. Code 63 at slow and 70 C reads 106.17 kHz and code 0 at fast and 0 C 94.03 kHz. The VDTA change of D6 widened the spread between those ends, and the bottom row misses by 0.04%. It stays open.
-     - Rows dac_reach_high_hot and dac_reach_low_cold on the range bench, with ``at``; pending row ``imagquad:spec:dac_reach_low_cold``.
+     - The DAC's unit current rose from iref/62 to iref/57.33 (18 sink units into a reference of 129 units), about 6.4% more frequency at every code. Code 63 at slow and 70 C reads 106.04 kHz and code 0 at fast and 0 C 93.89 kHz (range bench with ``--at``). The VDTA change of D6 widened the spread between those ends, so both rows pass by thin margins (0.04% and 0.11%). At iref/57.2 the bottom row had missed by 0.04%.
+     - Rows dac_reach_high_hot and dac_reach_low_cold on the range bench, with ``at``.
    * - D4
      - The amplitude loop's margin is read at code 32, not at the trimmed code, and never over the mismatch set.
      - medium
@@ -224,13 +224,13 @@ The second landing was read with its netlists, configurations, pending list, dat
    * - D5
      - doc/mode_changes.md was written on the amplitude loop that has since been replaced.
      - medium
-     - Not run again yet. It stays open.
-     - Pending row ``mode_changes``; doc/mode_changes.md says which loop it was run on.
+     - ``make mode-changes`` was run again at tt on revision 6beb49c, with the current loop and preset. Both re-enables came back to 90% in 192 and 193 us with 0.4% overshoot (the preset's dip), the supply ramp peaked at 113 mV and was back within 10% 21 us after the ramp (610 mV and 1078 us on the old loop), and the large disturbance recovered in 87 us.
+     - doc/mode_changes.md, outside CI.
    * - D6
      - THD at fast reaches 1.76% with the configuration's own seed 1, set by the second harmonic (0.86 to 1.91 mV over the fast samples run).
      - high
-     - The top output mirrors of both transconductors were near the edge of saturation at ff and 70 C, and their gain fell with the current. The replica that sets the cascode bias is now 1 um long, which gives those mirrors 0.22 V. The system bench at fast read 0.34% THD (0.89% before), but its start-up overshoot rose from 15.3 to 22.2%, because gm and the code-32 frequency rose at fast (finding D2). With the preset of D2 the system bench at fast read 0.34% THD and 1.9% overshoot. The fast samples have not been run in the system bench, so it stays open.
-     - Pending row ``thd_fast_samples``. Nothing in CI: the THD row over mismatch judges the slow corner only.
+     - The top output mirrors of both transconductors were near the edge of saturation at ff and 70 C, and their gain fell with the current. The replica that sets the cascode bias is now 1 um long, which gives those mirrors 0.22 V. The system bench at fast read 0.34% THD (0.89% before), but its start-up overshoot rose from 15.3 to 22.2%, because gm and the code-32 frequency rose at fast (finding D2). With the preset of D2 the system bench at fast read 0.34% THD and 1.9% overshoot. Over the ten fast samples (``make fast-samples`` on revision 6beb49c) it read 0.31 to 0.44% THD, with second harmonics of 0.23 to 0.40 mV (0.86 to 1.91 mV before). The same runs read 19.6% of envelope overshoot on sample 2, the start of finding D2.
+     - doc/crossings.md, last section, outside CI. Nothing in CI: the THD row over mismatch judges the slow corner only.
 
 Review of the plan for cheaper CI and the held-out repairs
 -----------------------------------------------------------

@@ -80,7 +80,7 @@ The drawn core alone is signed off by `signoff run signoff/vdta_core.toml` (SIGN
 
 The crossings of the specification's ranges in doc/crossings.md were run (`make crossings`) before the preset, trim window and VDTA changes of this revision, and have not been run on this netlist. Two rows missed there, each at one crossing: the envelope's overshoot, 20.9% at ss_low_rc_hot, and the frequency at code 63, 100.19 kHz at slow_hot_low. Both ends of the trim window now have rows of their own on the range bench (dac_reach_high_hot and dac_reach_low_cold), and the pending list keeps the crossings.
 
-The shortest bench of each block gives these figures at tt (`signoff sim signoff/imagquad.toml BENCH --corner tt`, one bench at a time; vdta_dc and vdta_ac simulate the drawn core as extracted by Magic, the other benches their blocks' schematics). The bias_dac, agc_ota and loss_pair rows were run on revision 736868e. The other rows are of earlier revisions whose netlists of those blocks were the same, and the VDTA's benches still bias the core at the DAC currents of the window before 736868e:
+The shortest bench of each block gives these figures at tt (`signoff sim signoff/imagquad.toml vdta_dc vdta_ac bias_dac_dc ref_ladder comparator peak_detector agc_ota_ac loss_excess_dc noise --corner tt` on revision 6beb49c, whose netlists the later revisions keep; vdta_dc and vdta_ac simulate the drawn core as extracted by Magic, the other benches their blocks' schematics). The peak_detector and noise benches gave the same figures to the last digit on the netlists before the repeated units were written as one kit instance each. The VDTA's benches still bias the core at the DAC currents of the window before revision 736868e:
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
@@ -88,18 +88,20 @@ The shortest bench of each block gives these figures at tt (`signoff sim signoff
 | vdta_core | n, the exponent of gm against bias current | 0.736 | vdta_dc |
 | vdta_core | large-signal gm rise at 100 mV (%) | 3.0 | vdta_dc |
 | vdta_core | third harmonic of the output current at 100 mV, gmF and gmS (%) | 0.69, 0.86 | vdta_ac |
-| bias_dac | output at codes 0, 26 and 63 (uA) | 0.913, 1.370, 2.020 | bias_dac_dc |
+| vdta_core | second harmonic of the output current at 100 mV, gmF and gmS (%) | 0.19, 0.14 | vdta_ac |
+| bias_dac | output at codes 0, 26 and 63 (uA) | 0.912, 1.368, 2.016 | bias_dac_dc |
 | bias_dac | largest and smallest step between codes (%) | 1.92, 0.88 | bias_dac_dc |
+| bias_dac | supply current of the DAC (uA) | 5.12 | bias_dac_dc |
 | ref_ladder | `vcm`, `vamp - vcm`, `vcm - vaml` | 0.900 V, 99.77 mV, 99.77 mV | ref_ladder |
 | ref_ladder | preset taps settled to 1 mV after enable (us) | 16.8 | ref_ladder |
 | comparator | hysteresis (mV), delays (ns) | 10.2, 388 and 401 | comparator |
-| peak_detector | error of the positive and negative detectors at 100 mV and 100 kHz (mV) | 0.41, -0.50 | peak_detector |
+| peak_detector | error of the positive and negative detectors at 100 mV and 100 kHz (mV) | -0.01, -0.44 | peak_detector |
 | peak_detector | step of `vi` as each track switch closes (mV) | 0.15, -0.18 | peak_detector |
 | agc_ota | loop crossover (kHz), zero (kHz), phase margin with a full period of detector delay (deg) | 7.88, 0.71, 55.1 | agc_ota_ac |
 | loss_pair | gx, and gl at the preset `vctrl0` (uS) | 1.04, 2.06 | loss_excess_dc |
-| core with the excess and loss pairs | noise current into `vi` and `vq` at 100 kHz (pA/rtHz), and the linear estimate of phase noise at 1 kHz offset (dBc/Hz) | 2.27, 2.06, -79.9 | noise |
+| core with the excess and loss pairs | noise current into `vi` and `vq` at 100 kHz (pA/rtHz), and the linear estimate of phase noise at 1 kHz offset (dBc/Hz) | 2.36, 2.08, -79.7 | noise |
 
-Re-enables after a 10 us and a 200 us disable, a supply ramp with `en` high and a large amplitude disturbance are recorded in doc/mode_changes.md (`make mode-changes` at tt, extracted core, written at revision c3b8b75 while only documents differed from it; its reference waveform was the tt system run of the full run at 6af6db5). Those runs had the old amplitude loop (a diode-loaded proportional path and an integrator four times slower) and the old preset, and were not run again on this netlist; the pending list keeps them.
+Re-enables after a 10 us and a 200 us disable, a supply ramp with `en` high and a large amplitude disturbance are recorded in doc/mode_changes.md (`make mode-changes` at tt on revision 6beb49c, extracted core, with its own reference run). After a disable with `keep` high the held code starts at once, and the envelope dips and comes back to 90% in 192 and 193 us with 0.4% overshoot. In the supply ramp (0 to 1.8 V over 500 us with `en` high) the envelope peaked at 113 mV, was back within 10% of its settled 100.3 mV 21 us after the ramp, and the search ended at code 25 (24 with a settled supply) after 1081 us. A charge step that drives the envelope to 250 mV recovers to within 10% in 87 us.
 
 The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -141,7 +143,7 @@ The project needs the `signoff` command, installed on the design machine, to jud
 
 ## Operation
 
-`en` must rise only after `vdd` lies within 1.62 to 1.98 V. Enabled while the supply still ramps, the preset and the first counts run on a low supply, the envelope grows far past its target as the supply rises, and the search judges its first codes in that swing (doc/mode_changes.md records such a case).
+`en` must rise only after `vdd` lies within 1.62 to 1.98 V. Enabled while the supply still ramps, the preset and the first counts run on a low supply, and the search judges its first codes while the envelope moves with the supply (doc/mode_changes.md records such a case: at tt the envelope peaked 13% over its target and the code came out one step from that of a settled supply).
 
 When `en` rises, the bias and the reference ladder turn on while `run` is low. The preset switches hold `vi` at `vamp` and `vq` at `vcm` for 32 clock cycles, so the oscillation starts at its target amplitude. A low-resistance boost string in the ladder charges the taps, and the capacitors on them, within the preset, and the amplitude loop's control voltage and its capacitor are held at their balance point. The logic then loads code 32, waits four periods of `sq`, and judges six codes from the most significant bit down, each over 16 periods of `sq`. `done` rises after the sixth judgement, 1.0 to 1.16 ms after enable in the full run. The first judgement runs while the envelope still sags a little after `run`, which makes code 32 read slow by 0.1 to 0.4%, so a search that ends at 32 counts code 32 once more and takes 31 if that count reads fast; it still ends within about 1.16 ms. With `keep` high at the next enable, the held code is used at once, but only if the last search ended without `fail` and no reset came since. Otherwise a new search is made. The logic reads `keep` through its own two-stage synchroniser at the third clock edge after `en` rises, so `keep` must be set at least two clock cycles before `en` rises and held past that edge. If `sq` has no edge for 64 clock cycles, the search ends with `fail` high and code 32.
 
@@ -159,8 +161,9 @@ It builds the logic and the generated netlists, runs the unit tests of the wavef
 |---|---|
 | `make test` | Unit tests of the measurements and the parser of the logic testbenches, then both logic testbenches in Icarus |
 | `make blocks` | The shortest bench of each block at one corner (`CORNER=tt` by default) |
-| `make mode-changes` | Re-enables after a 10 us and a 200 us disable, a supply ramp and a large amplitude disturbance at tt, written to doc/mode_changes.md (about an hour on 4 cores) |
+| `make mode-changes` | Re-enables after a 10 us and a 200 us disable, a supply ramp and a large amplitude disturbance at tt, written to doc/mode_changes.md (about an hour on 4 cores beside other runs) |
 | `make crossings` | Every block bench, the range deck and the system deck at the eight crossings of the specification's ranges, written to doc/crossings.md (about two hours on 4 cores) |
+| `make fast-samples` | The system deck at fast over the ten mismatch samples (the seeds of the rows over the slow samples) and once without mismatch, written as the last section of doc/crossings.md; no row of CI reads it (`CROSSING_CORES` sets the cores) |
 | `make flow` | The trim logic through the stock OpenROAD flow and OpenSTA at slow and fast, into build/flow (about 80 s on two threads) |
 | `make plots` | Draws the datasheet's curves into doc/ from a whole sign-off run (`PLOT_RUN`, build/signoff/imagquad by default) and doc/crossings.md, installing matplotlib first |
 | `make layout` | Draws the core into build/layout/vdta_core.gds with Magic |

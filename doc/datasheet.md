@@ -53,7 +53,7 @@ The IP is the analog top `imagquad_analog` and the trim logic `imagquad_trim`. F
 | Load at `vi` (pF, capacitive only) | | 2 | 2 |
 | Load at `vq` (pF, capacitive only) | | 1 | 1 |
 
-You must raise `en` only once `vdd` lies within its range. If `en` rises while the supply still ramps, the envelope grows far past its target as the supply rises, and the search judges its first codes in that swing (doc/mode_changes.md). You must not load `vi` or `vq` with a resistance, because the excess conductance that starts the oscillator is only about 1 uS.
+You must raise `en` only once `vdd` lies within its range. If `en` rises while the supply still ramps, the preset and the first counts run on a low supply, and the search judges its first codes while the envelope moves with the supply: at tt, with a 500 us ramp, the envelope peaked 13% over its target and the code came out one step from that of a settled supply (doc/mode_changes.md). You must not load `vi` or `vq` with a resistance, because the excess conductance that starts the oscillator is only about 1 uS.
 
 ## Using it
 
@@ -129,10 +129,10 @@ ngspice has no periodic noise analysis, so the noise of the running oscillator i
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Noise current into `vi` at 100 kHz (pA/rtHz) | 2.27 | 2.04 | 2.52 |
-| Noise current into `vq` at 100 kHz (pA/rtHz) | 2.06 | 1.83 | 2.32 |
-| Capacitance at `vi` (pF, from its admittance at 100 kHz) | 24.2 | 26.9 | 21.6 |
-| Phase noise at 1 kHz offset (dBc/Hz, estimate) | -79.9 | -81.8 | -78.0 |
-| Phase noise at 10 kHz offset (dBc/Hz, estimate) | -99.9 | -101.8 | -98.0 |
+| Noise current into `vi` at 100 kHz (pA/rtHz) | 2.36 | 2.13 | 2.64 |
+| Noise current into `vq` at 100 kHz (pA/rtHz) | 2.08 | 1.84 | 2.36 |
+| Capacitance at `vi` (pF, from its admittance at 100 kHz) | 24.1 | 26.8 | 21.5 |
+| Phase noise at 1 kHz offset (dBc/Hz, estimate) | -79.7 | -81.6 | -77.6 |
+| Phase noise at 10 kHz offset (dBc/Hz, estimate) | -99.7 | -101.6 | -97.6 |
 
-These figures come from `signoff sim signoff/imagquad.toml noise --corner X` on this revision, with the core as extracted.
+These figures come from `signoff sim signoff/imagquad.toml noise --corner tt,slow,fast` on revision 6beb49c, with the core as extracted. The table before it (2.27, 2.04 and 2.52 pA/rtHz into `vi`) was of an earlier netlist of the amplitude loop; writing the repeated units as one kit instance each moved no figure at tt.

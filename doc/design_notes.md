@@ -455,3 +455,14 @@ The clean-clone CI run at 736868e took 631 CPU minutes, and the landing CI of th
 - `m=N` repeats the device in ngspice. The kit's mismatch term divides by `sqrt(l*w*mult)`, so `mult=N` gives the group the spread of N independent units' sum, and the corner terms, which use the device's own `w`, stay those of one unit. One wider device would change both.
 - Checks run: 32 units of the DAC's 1 by 8 um p unit against one instance with `m=32 mult=32` gave the same current at tt to seven digits from 0.6 to 1.2 V of gate voltage. Over 30 seeds at tt_mm, the spread of the 32-unit sum was 0.51% and that of the one instance 0.60%; a single unit's is about 2.9%, and the two spreads agree within the 13% uncertainty of 30 samples. The system bench at tt without mismatch gave code 24, done at 1030.2 us, 99.544 kHz, 89.964 degrees, 100.48 mV, 0.258% THD, t90 153.16 us, 1.71% overshoot and 30.00 uA, against 24, 1030.2, 99.54, 89.97, 100.46, 0.26, 153.2, 1.6 and 30.0 in the clean-clone run at 736868e. It took 1,188 s of CPU beside seven other simulations. The start-up bench at fast took 185 s a sample against 286 s, two samples each, side by side.
 - What it changes: each kit device draws its mismatch in netlist order, and fewer instances draw fewer numbers, so every mismatch sample is another chip than before (as the DAC's added units of revision 736868e had already made them). The rows over the slow and fast samples were rerun on the new chips (see the README's CI section).
+
+## Start-up at code 32 on the new chips
+Writing the repeated units as one kit instance made every mismatch sample another chip. The start-up bench over the ten fast samples (`signoff sim signoff/imagquad.toml startup --corner fast`, revision f7b6ca5) read, over the loop's target:
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Peak over the target (%) | 2.9 | 15.2 | 3.7 | 0 | 7.3 | 0.8 | 0 | 0.3 | 0 | 2.9 |
+| End of the record over the target (%) | 0.1 | 6.2 | 3.3 | -2.9 | 3.3 | 0.5 | -1.0 | -1.1 | -1.2 | 1.4 |
+
+The row (at most 20%) passes, but the error still depends on the sample. Sample 2 read 3.4% on the netlist with 13 sink units into 93 (the same chip, with 0.18% more DAC current) and 15.2% with 18 into 129. In both runs the proportional path's output `vb` jumps when `run` rises and the detectors take their first samples: by +28 mV in the first and by -38 mV in the second, and `vb` had rested 20 mV apart during the preset (0.502 and 0.483 V). A fall of 38 mV at `vb` takes `vctrl` down with it, about 0.16 uS less loss, and the envelope climbs to 127 mV before the integrator catches it. The first samples after `run`, and where `vb` rests in the preset, set the start, not only the preset loss. This has not been repaired; finding D2 stays open with it.
+- The system bench shows the same start on that chip: its first start at fast sample 2 climbed to 130 mV (reltol 3e-3), and a 300 us copy of that run at the default reltol to 127 mV, so the system bench's looser tolerance adds about 3 mV here and does not make the climb.
