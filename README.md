@@ -4,7 +4,7 @@ imagquad is a trimmed 100 kHz quadrature sine source for the bioimpedance front 
 
 ## Quick start
 
-On a machine with the tools listed under "Building and testing", these two commands run the whole oscillator with its trim logic at tt (about 20 minutes of one core), printing among its figures the trim code, frequency, phase, amplitude and THD, and then build everything and pass the tests and the sign-off (about 65 minutes on 8 cores):
+On a machine with the tools listed under "Building and testing", these two commands run the whole oscillator with its trim logic at tt (about 16 to 20 minutes of one core), printing among its figures the trim code, frequency, phase, amplitude and THD, and then build everything and pass the tests and the sign-off (about 77 minutes on 8 cores):
 
 ```
 make system
@@ -33,52 +33,48 @@ The analog top `imagquad_analog` (spice/imagquad_analog.spice) connects the bloc
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone at revision 736868e, with an empty HOME. It ended in SIGNOFF FAIL for imagquad (30 of 35 spec items met, 2 of 3 faults caught) and SIGNOFF PASS for vdta_core. Two benches gave no value there and were changed after it, as the notes under the table say. It runs the decks, corners and fixed seeds of `signoff run signoff/imagquad.toml`. The system, start-up, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance. The fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow, except the start-up bench's, which are those of ten samples at fast. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
+The figures below come from the sign-off run of `.ci/run` on a clean clone at revision 46b37de, with an empty HOME. It ended in SIGNOFF PASS for imagquad (35 of 35 spec items met, 3 of 3 faults caught) and for vdta_core. It runs the decks, corners and fixed seeds of `signoff run signoff/imagquad.toml`. The system, start-up, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic (transistors with junction areas and estimated wire loads). The slow corner is 1.62 V, 0 C and the slow process with high resistance and capacitance. The fast corner is 1.98 V, 70 C and the fast process with low resistance and capacitance. The mismatch ranges are those of the ten fixed-seed samples at slow, except the start-up bench's, which are those of ten samples at fast. The model's figures compare the real-number model (doc/model.md) with the transistors at the same corner.
 
-Three changes of this revision moved the figures against the earlier run at d4730ff (doc/design_notes.md, "Start-up at code 32: the preset loss", "Trim window: recentred by about 6%" and "VDTA second harmonic at the fast corner"):
-- The amplitude loop's preset gives twice the balance loss, so the envelope dips after `run` instead of overshooting at fast. The start-up to 90% is now read to stay, so the dip sets it at tt and slow.
-- The DAC's unit current rose by about 9%, so every code gives about 6.5% more frequency and the trim codes moved down.
-- The VDTA's top cascode replica is longer, which takes THD at fast from 0.89 to 0.34%.
-Adding DAC units also changed the mismatch draws of every later device, so the ten slow samples are other chips than before.
+Two changes since the clean-clone run at 736868e moved the figures (doc/design_notes.md, "CI time: repeated units as one kit instance" and "Trim window: recentred by about 6%"):
+- Repeated unit devices that share all four nodes are now one kit instance with `m=N mult=N`, which leaves every figure without mismatch as it was (the system bench at tt read the same to the last digit given) and cuts the CPU time of each run by about a third. Fewer instances draw fewer mismatch numbers, so the ten slow and the ten fast samples are other chips than before.
+- The DAC's reference takes 18 sink units into 129 units in place of 13 into 93, 0.18% less current, so that both ends of the trim window meet their rows. The trim code at tt moved from 24 to 25 and at fast from 9 to 10, and the reference takes 0.6 uA more.
 
 | Figure | Limit | tt | slow | fast | Over the mismatch samples | Bench |
 |---|---|---|---|---|---|---|
-| Enable to trim done (us) | at most 1200 | 1030.2 | 1067.2 | 987.2 | 1043.2 to 1063.2 | system |
-| Trim code found | 1 to 62 | 24 | 46 | 9 | 44 to 50 | system |
-| Frequency after trim (kHz) | 98 to 102 | 99.54 | 99.77 | 98.97 | 99.70 to 100.44 | system |
-| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.97 | 89.34 | 90.88 | 89.25 to 89.45 | system |
-| Amplitude of `vi` (mV peak) | 85 to 115 | 100.46 | 91.48 | 108.34 | 91.01 to 94.10 | system |
-| THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.26 | 0.21 | 0.34 | 0.16 to 0.30 | system |
-| Start-up to 90% amplitude, to stay (us) | at most 500 | 153.2 | 233.3 | 42.0 | 202.1 to 243.6 | system |
-| Supply current after trim (uA) | at most 50, tt only | 30.0 | 31.1 | 30.8 | 31.1 to 32.0 | system |
-| Envelope overshoot (%) | at most 20 | 1.6 | 7.6 | 1.8 | 3.3 to 12.5 | system |
-| Frequency of the first count at code 32 (kHz) | reported | 106.09 | 89.21 | 123.69 | 87.20 to 90.75 | system |
-| Amplitude loop margin from a kick of the settled envelope (deg) | at least 50 (the project's own row) | 66.2 | no value (see below) | 75.4 | not run | amp_step |
-| Size of that kick (%) | -15 to -5 (the project's own row) | -7.4 | no value (see below) | -8.6 | not run | amp_step |
-| Overshoot after the preset start at code 32, over the loop's target (%) | at most 20 (the project's own row) | | | | 0.0 to 7.1 over ten fast samples | startup |
-| Frequency at code 0 (kHz) | at most 98 | 75.40 | 62.82 | 88.01 | | range |
-| Frequency at code 63 (kHz) | at least 102 | 130.67 | 110.35 | 151.76 | | range |
-| Code 63 at slow and 70 C (kHz) | at least 106 (the project's own row) | | 106.17 | | | range |
-| Code 0 at fast and 0 C (kHz) | at most 94 (the project's own row) | | | 94.03 (missed, on the pending list) | | range |
-| Frequency at code 32, untrimmed (kHz) | reported | 106.21 | 89.31 | 123.67 | | range |
-| Loss at the preset (uS) | 1.6 to 2.6 (the project's own row) | 2.06 | 1.94 | 2.19 | | loss_excess_dc |
-| Largest step between codes (%), at code 0 at every corner | at most 1.5 | 1.42 | 1.45 | 1.41 (see below) | | model |
-| Model against transistors, worst of codes 0, 32 and 63 (%) | at most 3 | 0.23 | 0.39 | 0.16 (see below) | | model |
+| Enable to trim done (us) | at most 1200 | 1032.2 | 1068.2 | 985.2 | 1047.2 to 1066.2 | system |
+| Trim code found | 1 to 62 | 25 | 46 | 10 | 43 to 49 | system |
+| Frequency after trim (kHz) | 98 to 102 | 100.32 | 99.65 | 100.00 | 99.64 to 100.27 | system |
+| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.96 | 89.34 | 90.88 | 89.22 to 89.47 | system |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 100.37 | 91.58 | 108.30 | 91.26 to 94.91 | system |
+| THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.26 | 0.21 | 0.34 | 0.19 to 0.29 | system |
+| Start-up to 90% amplitude, to stay (us) | at most 500 | 152.2 | 223.5 | 41.9 | 162.0 to 243.2 | system |
+| Supply current after trim (uA) | at most 50, tt only | 30.7 | 31.7 | 32.0 | 31.3 to 32.4 | system |
+| Envelope overshoot (%) | at most 20 | 2.5 | 7.8 | 1.8 | 2.4 to 8.7 | system |
+| Frequency of the first count at code 32 (kHz) | reported | 105.95 | 89.10 | 123.54 | 87.67 to 91.59 | system |
+| Amplitude loop margin from a kick of the settled envelope (deg) | at least 50 (the project's own row) | 71.6 | 70.6 | 67.5 | not run | amp_step |
+| Size of that kick (%) | -15 to -5 (the project's own row) | -7.4 | -6.8 | -8.3 | not run | amp_step |
+| Overshoot after the preset start at code 32, over the loop's target (%) | at most 20 (the project's own row) | | | | 0.0 to 15.2 over ten fast samples | startup |
+| Frequency at code 0 (kHz) | at most 98 | 75.27 | 62.74 | 87.88 | | range |
+| Frequency at code 63 (kHz) | at least 102 | 130.57 | 110.24 | 151.59 | | range |
+| Code 63 at slow and 70 C (kHz) | at least 106 (the project's own row) | | 106.04 | | | range |
+| Code 0 at fast and 0 C (kHz) | at most 94 (the project's own row) | | | 93.89 | | range |
+| Frequency at code 32, untrimmed (kHz) | reported | 106.09 | 89.23 | 123.52 | | range |
+| Loss at the preset (uS) | 1.6 to 2.6 (the project's own row) | 2.06 | 1.94 | 2.20 | | loss_excess_dc |
+| Largest step between codes (%), at code 0 at every corner | at most 1.5 | 1.42 | 1.46 | 1.41 | | model |
+| Model against transistors, worst of codes 0, 32 and 63 (%) | at most 3 | 0.22 | 0.25 | 0.35 | | model |
 | VDTA and capacitor core area (um2) | reported | 109,441 (bounding box of the drawn core) | | | | layout |
 
-Two benches of that run gave no value, and the following revision changed them (doc/design_notes.md, "Failures of the clean-clone run at 736868e"). The whole of `.ci/run` has not been run on that revision:
-- The model bench at fast stopped because code 63 now lies above its 150 kHz AC sweep, which lost dac_step and model_agreement at fast and made the DAC-weight fault uncatchable. The sweep now reaches 175 kHz, and `signoff sim signoff/imagquad.toml model --corner fast` read a largest step of 1.41% and an agreement of 0.16% (the fast column above). The tt and slow figures are those of the CI run, with the narrower sweep.
-- The amplitude step bench at slow found the envelope still drifting by 0.77% before its kick at 1 ms (at most 0.5%), because the new preset's dip at code 32 creeps back over about 1 ms. The kick now comes at 1.3 ms, and the run ends at 1.6 ms. The changed bench (`signoff sim signoff/imagquad.toml amp_step --corner tt,slow`, one run each) read 68.8 and 65.2 degrees from kicks of -7.4 and -6.7% at tt and slow; its run at fast had not finished when this was written.
+The untrimmed frequency spreads by 1.81% (one sigma over the mean) over the ten slow samples of this run: the first count at code 32 reads 87.67 to 91.59 kHz. On the chips before the repeated units were written as one instance it spread by 1.35%, and earlier by 1.63%; ten samples leave a sigma uncertain by about a quarter.
 
-The trim logic's rows (testbench, reset test and flow) are given in their own sections below. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum over the corners, the crossings and the mismatch samples, with the main curves and a noise estimate. The loss at the preset comes from the loss and excess bench (`signoff sim signoff/imagquad.toml loss_excess_dc --corner tt,slow,fast`), whose netlists this change left as they were.
+The trim logic's rows (testbench, reset test and flow) are given in their own sections below. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum over the corners, the crossings and the mismatch samples, with the main curves and a noise estimate. The loss at the preset comes from the loss and excess bench in the same run.
 
-The amplitude loop meets its rows at every corner and over the slow samples. Its proportional path drives a resistor, which gives a gain of about 5 over plus and minus 0.5 V (doc/design_notes.md, "Amplitude loop: a linear proportional path and a faster integrator"). Its preset starts on the side of too much loss: on the netlist before this change, the start-up bench read 1.4 to 20.5% of overshoot over the ten fast samples, and four of them had not settled by the end of its record.
+The amplitude loop meets its rows at every corner and over the slow samples. Its proportional path drives a resistor, which gives a gain of about 5 over plus and minus 0.5 V (doc/design_notes.md, "Amplitude loop: a linear proportional path and a faster integrator"). Its preset starts on the side of too much loss: before that change the start-up bench read 1.4 to 20.5% of overshoot over the ten fast samples, and four of them had not settled by the end of its record. It now reads 0 to 15.2%, but the start still depends on the sample: on sample 2 the proportional path's output steps down when `run` rises and the detectors take their first samples, and the same chip read 3.4% with 0.18% more DAC current (doc/design_notes.md, "Start-up at code 32 on the new chips"; pending row startup_sample_dependence). In the system bench over the ten fast samples, the same chip's first start read 19.6% of overshoot over its settled amplitude, outside any row of CI (doc/crossings.md).
 
 The drawn core alone is signed off by `signoff run signoff/vdta_core.toml` (SIGNOFF PASS): Magic and KLayout DRC, LVS, and the lag of `vq` behind `vi` through gmF at 100 kHz on the extracted core, 90.08, 89.34 and 90.83 degrees at tt, slow and fast (88.5 to 91.5).
 
 ![vdta_core layout](doc/vdta_core_layout.png)
 
-The crossings of the specification's ranges in doc/crossings.md were run (`make crossings`) before the preset, trim window and VDTA changes of this revision, and have not been run on this netlist. Two rows missed there, each at one crossing: the envelope's overshoot, 20.9% at ss_low_rc_hot, and the frequency at code 63, 100.19 kHz at slow_hot_low. Both ends of the trim window now have rows of their own on the range bench (dac_reach_high_hot and dac_reach_low_cold), and the pending list keeps the crossings.
+The crossings of the specification's ranges (doc/crossings.md, `make crossings` on revision 6beb49c, no mismatch, extracted core) meet every row at every crossing: frequency after trim 99.30 to 100.57 kHz, lag 89.23 to 90.87 degrees, amplitude 90.13 to 109.66 mV, THD 0.16 to 0.43%, start-up 41.9 to 223.5 us, envelope overshoot 1.0 to 15.8% (at ff_high_rc_hot) and done within 957 to 1068 us. Code 63 reads at least 106.04 kHz (slow_hot_low) and code 0 at most 93.89 kHz (fast_cold_high). The last section of that file is the system bench at fast over the ten mismatch samples (`make fast-samples`, same revision): THD 0.31 to 0.44%, frequency 99.13 to 100.24 kHz, amplitude 108.1 to 112.8 mV and envelope overshoot 0.3 to 19.6%.
 
 The shortest bench of each block gives these figures at tt (`signoff sim signoff/imagquad.toml vdta_dc vdta_ac bias_dac_dc ref_ladder comparator peak_detector agc_ota_ac loss_excess_dc noise --corner tt` on revision 6beb49c, whose netlists the later revisions keep; vdta_dc and vdta_ac simulate the drawn core as extracted by Magic, the other benches their blocks' schematics). The peak_detector and noise benches gave the same figures to the last digit on the netlists before the repeated units were written as one kit instance each. The VDTA's benches still bias the core at the DAC currents of the window before revision 736868e:
 
@@ -173,7 +169,19 @@ It builds the logic and the generated netlists, runs the unit tests of the wavef
 
 ### How long CI takes
 
-`.ci/run` on a clean clone at revision 736868e took 5,771 s (96 minutes) on 8 cores and 631 CPU minutes, the user and system time of the whole run (`/usr/bin/time`). That is over the specification's aim of 30 minutes, and over the 200 CPU minutes within which a machine with 2 cores would finish CI in 2 hours. Each simulation runs on one thread at full load, so the wall time of a run, from its files' times, stands for its CPU time: the thirteen system runs took 412 minutes of it (1,689 to 2,182 s each), the three amplitude step runs 95 (1,775 to 2,081 s), the five range runs 52 (383 to 734 s), the ten start-up runs 30 (158 to 214 s) and the model bench 14 (236 to 307 s of wall time a corner, with several simulations at once). The amplitude step bench now runs 300 us longer. The same decks' system runs took 1,253 to 1,668 s each at revision d4730ff, so this run's machine was slower, or its new netlist costs more; this has not been separated. A system run cannot be made much cheaper without changing what it checks, because its Newton iterations follow the simulated time (doc/design_notes.md, "CI time: the system deck's step control"). The pending row ci_time keeps these figures.
+`.ci/run` on a clean clone at revision 46b37de, with an empty HOME, took 4,622 s (77 minutes) on 8 cores and 455 CPU minutes, the user and system time of the whole run (`/usr/bin/time`: 27,199 s user, 117 s system). That is over the specification's aim of 30 minutes, and over the 200 CPU minutes within which a machine with 2 cores would finish CI in 2 hours. The clean-clone run at 736868e had taken 5,771 s and 631 CPU minutes. Each simulation runs on one thread at full load, so the wall time of a run, from its files' times, stands for its CPU time:
+
+| Bench | Runs | CPU (minutes) | Each run (s) |
+|---|---|---|---|
+| system | 13 | 247 | 859 to 1,416 |
+| amp_step | 3 | 102 | 1,891 to 2,302 |
+| range | 5 | 41 | 357 to 750 |
+| startup | 10 | 28 | 146 to 186 |
+| model | 3 | about 11 of wall time | 171 to 235 of wall time, several simulations at once |
+| faults | 3 | 288 s of wall time for the three | |
+| flow, logic | 1 each | 3 and 2 | |
+
+The system runs cost 1,689 to 2,182 s each at 736868e. Writing the repeated units as one kit instance each (doc/design_notes.md, "CI time: repeated units as one kit instance") took the IP's transistors outside the drawn core from 876 to 414 and cut each run by about a third. `signoff run` starts the benches of the locked rows first and the project's own rows after them, so the three amplitude step runs, the longest single runs, started 30 minutes into the run and ended it: the sign-off's spec group took 4,210 s, and the 38 minutes of those three runs were its tail. A system run cannot be made much cheaper without changing what it checks, because its Newton iterations follow the simulated time (doc/design_notes.md, "CI time: the system deck's step control"). The pending row ci_time keeps these figures.
 
 ## Trim logic verification
 

@@ -61,53 +61,53 @@ Hold `rst_n` low until the clock runs, then raise `en`. While `run` is low for 3
 
 ## Electrical characteristics
 
-The figures below are at the trimmed code, with 2 pF at `vi` and 1 pF at `vq`. Minimum and maximum are taken over the three corners and the ten slow mismatch samples, and the last column but one names where each extreme was found. The corners are:
+The figures below are at the trimmed code, with 2 pF at `vi` and 1 pF at `vq`. Minimum and maximum are taken over the three corners and the ten slow mismatch samples, and for the range bench also over its runs at slow and 70 C and at fast and 0 C; the last column but one names where each extreme was found. The corners are:
 - tt: 1.8 V, 27 C;
 - slow: ss, 1.62 V, 0 C, high R and C;
 - fast: ff, 1.98 V, 70 C, low R and C.
 
 Sources of the figures:
-- **Corners, mismatch and model:** the sign-off run of `.ci/run` on a clean clone at revision 736868e, which ran the decks and fixed seeds of `signoff run signoff/imagquad.toml` and took 96 minutes on 8 cores and 631 CPU minutes. It ended in SIGNOFF FAIL: the model bench at fast and the amplitude step bench at slow gave no value, and both were changed in the next revision. The model's fast figures come from `signoff sim signoff/imagquad.toml model --corner fast` on that revision. The system, start-up, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic.
-- **Crossings:** the last column gives the range over the eight crossings from `make crossings` on the netlist before this revision's changes to the preset, the trim window and the VDTA (doc/crossings.md). It has not been run on this netlist.
+- **Corners, mismatch and model:** the sign-off run of `.ci/run` on a clean clone at revision 46b37de, which ran the decks and fixed seeds of `signoff run signoff/imagquad.toml` and ended in SIGNOFF PASS, in 77 minutes on 8 cores and 455 CPU minutes. The system, start-up, range, amplitude step and model benches simulate `vdta_core` as extracted by Magic (capacitance only), and every other block on its schematic.
+- **Crossings:** the last column gives the range over the eight crossings from `make crossings` on revision 6beb49c, whose netlists that run keeps (doc/crossings.md). The model, start-up and amplitude step benches were not run at the crossings.
 
 | Parameter | Limit | Minimum | Typical (tt) | Maximum | Where the extremes lie | Over the crossings |
 |---|---|---|---|---|---|---|
-| Frequency after trim (kHz) | 98 to 102 | 98.97 | 99.54 | 100.44 | fast, slow sample 3 | 99.76 to 100.3 (before this revision's changes) |
-| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.25 | 89.97 | 90.88 | slow sample 7, fast | 89.19 to 90.83 (before this revision's changes) |
-| Amplitude of `vi` (mV peak) | 85 to 115 | 91.01 | 100.46 | 108.34 | slow sample 6, fast | 90.03 to 109.4 (before this revision's changes) |
-| Amplitude of `vq` (mV peak) | | 89.16 | 99.72 | 107.67 | slow sample 6, fast | 89.17 to 108.8 (before this revision's changes) |
-| THD of `vi` (%) | at most 2 | 0.16 | 0.26 | 0.34 | slow sample 4, fast | 0.20 to 0.90 (before this revision's changes) |
-| Start-up to 90% amplitude at the trimmed code, to stay (us) | at most 500 | 42.0 | 153.2 | 243.6 | fast, slow sample 1 | not run |
-| Enable to `done` (us) | at most 1200 | 987 | 1030 | 1067 | fast, slow | 984 to 1104 (before this revision's changes) |
-| Supply current after trim (uA) | at most 50 at tt | 30.0 | 30.0 | 32.0 | tt, slow sample 7 | 27.2 to 33.7 (before this revision's changes) |
-| Envelope overshoot after start-up (%) | at most 20 | 1.6 | 1.6 | 12.5 | tt, slow sample 8 | 1.7 to 20.9 (before this revision's changes) |
-| Overshoot at code 32 over the loop's target, ten fast samples (%) | at most 20 | 0.0 | | 7.1 | start-up bench | not run |
-| Amplitude loop margin from a kick (deg) | at least 50 | 66.2 | 66.2 | 75.4 | tt, fast (slow gave no value) | not run |
-| Final trim code | 1 to 62 | 9 | 24 | 50 | fast, slow sample 5 | not run |
-| Frequency at code 32, untrimmed (kHz) | | 89.31 | 106.21 | 123.67 | slow, fast | not run |
-| Frequency at code 0 (kHz) | at most 98 (at most 94 at fast and 0 C) | 62.82 | 75.40 | 94.03 | slow, fast at 0 C (missed) | not run |
-| Frequency at code 63 (kHz) | at least 102 (at least 106 at slow and 70 C) | 106.17 | 130.67 | 151.76 | slow at 70 C, fast | not run |
-| Largest frequency step between codes (%, model) | at most 1.5 | 1.41 | 1.42 | 1.45 | fast, slow, all between codes 0 and 1 | not run |
-| Model against transistors at codes 0, 32 and 63 (%) | at most 3 | 0.16 | 0.23 | 0.39 | fast, slow | not run |
+| Frequency after trim (kHz) | 98 to 102 | 99.64 | 100.32 | 100.32 | slow sample 7, tt | 99.30 to 100.57 |
+| Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.22 | 89.96 | 90.88 | slow sample 10, fast | 89.23 to 90.87 |
+| Amplitude of `vi` (mV peak) | 85 to 115 | 91.26 | 100.37 | 108.30 | slow sample 4, fast | 90.13 to 109.66 |
+| Amplitude of `vq` (mV peak) | | 89.04 | 99.63 | 107.62 | slow sample 10, fast | 89.25 to 109.11 |
+| THD of `vi` (%) | at most 2 | 0.19 | 0.26 | 0.34 | slow sample 9, fast | 0.16 to 0.43 |
+| Start-up to 90% amplitude at the trimmed code, to stay (us) | at most 500 | 41.9 | 152.2 | 243.2 | fast, slow sample 4 | 41.9 to 223.5 |
+| Enable to `done` (us) | at most 1200 | 985 | 1032 | 1068 | fast, slow | 957 to 1068 |
+| Supply current after trim (uA) | at most 50 at tt | 30.7 | 30.7 | 32.4 | tt, slow sample 2 | 28.9 to 35.0 |
+| Envelope overshoot after start-up (%) | at most 20 | 1.8 | 2.5 | 8.7 | fast, slow sample 4 | 1.0 to 15.8 |
+| Overshoot at code 32 over the loop's target, ten fast samples (%) | at most 20 | 0.0 | | 15.2 | start-up bench, fast samples 4 and 2 | not run |
+| Amplitude loop margin from a kick at code 32 (deg) | at least 50 | 67.5 | 71.6 | 71.6 | fast, tt | not run |
+| Final trim code | 1 to 62 | 10 | 25 | 49 | fast, slow sample 3 | 4 to 52 |
+| Frequency at code 32, untrimmed (kHz) | | 86.07 | 106.09 | 131.84 | slow at 70 C, fast at 0 C | 86.07 to 131.84 |
+| Frequency at code 0 (kHz) | at most 98 (at most 94 at fast and 0 C) | 60.81 | 75.27 | 93.89 | slow at 70 C, fast at 0 C | 60.81 to 93.89 |
+| Frequency at code 63 (kHz) | at least 102 (at least 106 at slow and 70 C) | 106.04 | 130.57 | 161.83 | slow at 70 C, fast at 0 C | 106.04 to 161.83 |
+| Largest frequency step between codes (%, model) | at most 1.5 | 1.41 | 1.42 | 1.46 | fast, slow, all between codes 0 and 1 | not run |
+| Model against transistors at codes 0, 32 and 63 (%) | at most 3 | 0.22 | 0.22 | 0.35 | tt, fast | not run |
 
 Where these figures come from:
 - The frequency at codes 0, 32 and 63 comes from the range bench (the code forced, 360 us from the preset).
 - The model's rows come from the model bench, and the margin from the amplitude step bench.
 - The other rows of the transistors come from the system bench.
 
-The untrimmed frequency spreads by 1.35% (one sigma over the mean) over the ten slow mismatch samples: the first count at code 32 reads 87.20 to 90.75 kHz, against 89.21 kHz nominal.
+The untrimmed frequency spreads by 1.81% (one sigma over the mean) over the ten slow mismatch samples: the first count at code 32 reads 87.67 to 91.59 kHz, against 89.10 kHz nominal.
 
 A figure marked missed is outside the specification's limit and is on the project's pending list (signoff/pending) with its cause.
 
 ## Curves
 
-The curves are drawn by `make plots PLOT_RUN=...` from the sign-off run of `.ci/run` on a clean clone at revision fdd32cd and from doc/crossings.md.
+The curves are drawn by `make plots PLOT_RUN=...` from the sign-off run of `.ci/run` on a clean clone at revision 46b37de and from doc/crossings.md (revision 6beb49c).
 
 Frequency against code at the three corners, from the model (lines) and from the transistor range bench at codes 0, 32 and 63 (points):
 
 ![frequency against code](freq_vs_code.png)
 
-`vi` and `vq` over three periods after the search at tt, and the harmonics of `vi` (`signoff sim` run, tt, extracted core):
+`vi` and `vq` over three periods after the search at tt, and the harmonics of `vi` (the system bench at tt in that sign-off run, extracted core):
 
 ![waveforms at tt](waveforms_tt.png)
 
