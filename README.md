@@ -59,7 +59,7 @@ Two changes since the clean-clone run at 736868e moved the figures (doc/design_n
 | Code 63 at slow and 70 C (kHz) | at least 106 (the project's own row) | | 106.04 | | | range |
 | Code 0 at fast and 0 C (kHz) | at most 94 (the project's own row) | | | 93.89 | | range |
 | Frequency at code 32, untrimmed (kHz) | reported | 106.09 | 89.23 | 123.52 | | range |
-| Loss at the preset (uS) | 1.6 to 2.6 (the project's own row) | 2.06 | 1.94 | 2.20 | | loss_excess_dc |
+| Loss at the preset (uS) | 1.6 to 2.6 (the project's own row) | 2.06 | 1.94 | 2.19 | | loss_excess_dc |
 | Largest step between codes (%), at code 0 at every corner | at most 1.5 | 1.42 | 1.46 | 1.41 | | model |
 | Model against transistors, worst of codes 0, 32 and 63 (%) | at most 3 | 0.22 | 0.25 | 0.35 | | model |
 | VDTA and capacitor core area (um2) | reported | 109,441 (bounding box of the drawn core) | | | | layout |
