@@ -140,10 +140,9 @@ def main():
     lines, failed = report(benches, found, revision, netlist)
     text = "\n".join(lines) + "\n"
     # keep the section that `make fast-samples` writes at the end
-    old = output.read_text() if output.exists() else ""
-    marker = "\n" + fast_samples.HEADING + "\n"
-    if marker in old:
-        text = fast_samples.replace_section(text, fast_samples.HEADING + "\n" + old.split(marker, 1)[1])
+    kept = fast_samples.split_section(output.read_text())[1] if output.exists() else ""
+    if kept:
+        text = fast_samples.replace_section(text, kept)
     output.write_text(text)
     print("\n".join(lines))
     print(f"crossings: {len(found)} runs gave figures, {len(failed)} failed (signoff sim exit {code})")

@@ -42,10 +42,15 @@ def read_figures(post_log):
     return found
 
 
+def split_section(text):
+    """(the text before the fast-sample section, the section from HEADING to the end, or "")."""
+    head, marker, tail = text.partition("\n" + HEADING + "\n")
+    return (head, HEADING + "\n" + tail) if marker else (text, "")
+
+
 def replace_section(text, section):
     """text with its fast-sample section (HEADING to the end) replaced by section, or added."""
-    head = text.split("\n" + HEADING + "\n", 1)[0] if ("\n" + HEADING + "\n") in text else text
-    return head.rstrip("\n") + "\n\n" + section.rstrip("\n") + "\n"
+    return split_section(text)[0].rstrip("\n") + "\n\n" + section.rstrip("\n") + "\n"
 
 
 def section(runs, revision, stamp):
@@ -63,9 +68,8 @@ def section(runs, revision, stamp):
             lines.append(f"| {run} | " + " | ".join(f"{values[n]:.4g}" if n in values else "-" for n in names) + " |")
     sampled = [values for run, values in runs.items() if run != "fast" and values and "thd_pct" in values]
     if sampled:
-        worst = max(sampled, key=lambda values: values["thd_pct"])
-        lines += ["", f"THD over the {len(sampled)} samples that gave figures: {min(v['thd_pct'] for v in sampled):.3g} "
-                  f"to {worst['thd_pct']:.3g}%."]
+        thd = [values["thd_pct"] for values in sampled]
+        lines += ["", f"THD over the {len(sampled)} samples that gave figures: {min(thd):.3g} to {max(thd):.3g}%."]
     return "\n".join(lines) + "\n"
 
 

@@ -49,6 +49,11 @@ class Section(unittest.TestCase):
         self.assertNotIn("old table", text)
         self.assertIn("body", text)
 
+    def test_split_keeps_the_section_whole(self):
+        old = f"# Crossings\n\nbody\n\n{fast_samples.HEADING}\n\nold table\n"
+        self.assertEqual(fast_samples.split_section(old), ("# Crossings\n\nbody\n", f"{fast_samples.HEADING}\n\nold table\n"))
+        self.assertEqual(fast_samples.split_section("# Crossings\n"), ("# Crossings\n", ""))
+
     def test_range_and_failed_run(self):
         text = fast_samples.section(self.RUNS, "abc1234", "2026-12-27 00:00 UTC")
         # the nominal fast run is not a sample: the range is over samples 1 and 2 only, least first
