@@ -269,3 +269,21 @@ Review of the plan for cheaper CI and the held-out repairs
      - high
      - The start-up bench reads the overshoot against the loop's target, half of ``vamp - vaml`` from the same run, and gives no figure when the envelope ends more than 5% under the target, or peaks more than 2% over it in the last 50 us. It ran first on the unrepaired netlist.
      - Row startup_overshoot_fast; the unrepaired run in the design notes ("Start-up at code 32: the preset loss").
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At slow the start-up figure reads 90% of an envelope still rising; a held code leaves 98 to 102 kHz when temperature or supply moves.
+     - medium
+     - The README and datasheet narrow both claims.
+     - Documents only; no run.

@@ -47,7 +47,7 @@ Two changes since the clean-clone run at 736868e moved the figures (doc/design_n
 | Lag of `vq` behind `vi` (deg) | 87 to 93 | 89.96 | 89.34 | 90.88 | 89.22 to 89.47 | system |
 | Amplitude of `vi` (mV peak) | 85 to 115 | 100.37 | 91.58 | 108.30 | 91.26 to 94.91 | system |
 | THD of `vi` (%) | at most 2 (1 as a stretch goal) | 0.26 | 0.21 | 0.34 | 0.19 to 0.29 | system |
-| Start-up to 90% amplitude, to stay (us) | at most 500 | 152.2 | 223.5 | 41.9 | 162.0 to 243.2 | system |
+| Start-up to 90% of the amplitude read 250 to 350 us after the enable, at the trimmed code (us) | at most 500 | 152.2 | 223.5 | 41.9 | 162.0 to 243.2 | system |
 | Supply current after trim (uA) | at most 50, tt only | 30.7 | 31.7 | 32.0 | 31.3 to 32.4 | system |
 | Envelope overshoot (%) | at most 20 | 2.5 | 7.8 | 1.8 | 2.4 to 8.7 | system |
 | Frequency of the first count at code 32 (kHz) | reported | 105.95 | 89.10 | 123.54 | 87.67 to 91.59 | system |
@@ -64,6 +64,8 @@ Two changes since the clean-clone run at 736868e moved the figures (doc/design_n
 | Model against transistors, worst of codes 0, 32 and 63 (%) | at most 3 | 0.22 | 0.25 | 0.35 | | model |
 | VDTA and capacitor core area (um2) | reported | 109,441 (bounding box of the drawn core) | | | | layout |
 
+At the slow corner and the slow, hot crossing the envelope at the trimmed code still rises 350 us after the enable, so 90% of its settled amplitude is reached later than this figure.
+
 The untrimmed frequency spreads by 1.81% (one sigma over the mean) over the ten slow samples of this run: the first count at code 32 reads 87.67 to 91.59 kHz. On the chips before the repeated units were written as one instance it spread by 1.35%, and earlier by 1.63%; ten samples leave a sigma uncertain by about a quarter.
 
 The trim logic's rows (testbench, reset test and flow) are given in their own sections below. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum over the corners, the crossings and the mismatch samples, with the main curves and a noise estimate. The loss at the preset comes from the loss and excess bench in the same run.
@@ -74,7 +76,7 @@ The drawn core alone is signed off by `signoff run signoff/vdta_core.toml` (SIGN
 
 ![vdta_core layout](doc/vdta_core_layout.png)
 
-The crossings of the specification's ranges (doc/crossings.md, `make crossings` on revision 6beb49c, no mismatch, extracted core) meet every row at every crossing: frequency after trim 99.30 to 100.57 kHz, lag 89.23 to 90.87 degrees, amplitude 90.13 to 109.66 mV, THD 0.16 to 0.43%, start-up 41.9 to 223.5 us, envelope overshoot 1.0 to 15.8% (at ff_high_rc_hot) and done within 957 to 1068 us. Code 63 reads at least 106.04 kHz (slow_hot_low) and code 0 at most 93.89 kHz (fast_cold_high). The last section of that file is the system bench at fast over the ten mismatch samples (`make fast-samples`, same revision): THD 0.31 to 0.44%, frequency 99.13 to 100.24 kHz, amplitude 108.1 to 112.8 mV and envelope overshoot 0.3 to 19.6%.
+The crossings of the specification's ranges (doc/crossings.md, `make crossings` on revision 6beb49c, no mismatch, extracted core) meet every row at every crossing: frequency after trim 99.30 to 100.57 kHz, lag 89.23 to 90.87 degrees, amplitude 90.13 to 109.66 mV, THD 0.16 to 0.43%, start-up 41.9 to 223.5 us, envelope overshoot 1.0 to 15.8% (at ff_high_rc_hot) and done within 957 to 1068 us. At the slow corner and the slow, hot crossing the envelope at the trimmed code still rises 350 us after the enable, so 90% of its settled amplitude is reached later than this figure. Code 63 reads at least 106.04 kHz (slow_hot_low) and code 0 at most 93.89 kHz (fast_cold_high). The last section of that file is the system bench at fast over the ten mismatch samples (`make fast-samples`, same revision): THD 0.31 to 0.44%, frequency 99.13 to 100.24 kHz, amplitude 108.1 to 112.8 mV and envelope overshoot 0.3 to 19.6%.
 
 The shortest bench of each block gives these figures at tt (`signoff sim signoff/imagquad.toml vdta_dc vdta_ac bias_dac_dc ref_ladder comparator peak_detector agc_ota_ac loss_excess_dc noise --corner tt` on revision 6beb49c, whose netlists the later revisions keep; vdta_dc and vdta_ac simulate the drawn core as extracted by Magic, the other benches their blocks' schematics). The peak_detector and noise benches gave the same figures to the last digit on the netlists before the repeated units were written as one kit instance each. The VDTA's benches still bias the core at the DAC currents of the window before revision 736868e:
 
@@ -131,7 +133,7 @@ The project needs the `signoff` command, installed on the design machine, to jud
 | en | input | Enable. Low turns every bias and the ladder off, and `run` falls at once |
 | rst_n | input | Asynchronous reset of the logic, active low |
 | clk | input | 1 MHz reference clock, which must run during the 32-cycle preset and the search |
-| keep | input | Start at the held code without a search, after a search that ended without `fail` |
+| keep | input | Start at the held code without a search, after a search that ended without `fail`. The held code gives 100 kHz only at the supply and temperature of the search that found it. |
 | vi | output | In-phase sine, 100 mV peak around vdd/2, capacitive load of at most 2 pF |
 | vq | output | Quadrature sine, capacitive load of at most 1 pF |
 | sq | output | In-phase square wave |
@@ -141,7 +143,7 @@ The project needs the `signoff` command, installed on the design machine, to jud
 
 `en` must rise only after `vdd` lies within 1.62 to 1.98 V. Enabled while the supply still ramps, the preset and the first counts run on a low supply, and the search judges its first codes while the envelope moves with the supply (doc/mode_changes.md records such a case: at tt the envelope peaked 13% over its target and the code came out one step from that of a settled supply).
 
-When `en` rises, the bias and the reference ladder turn on while `run` is low. The preset switches hold `vi` at `vamp` and `vq` at `vcm` for 32 clock cycles, so the oscillation starts at its target amplitude. A low-resistance boost string in the ladder charges the taps, and the capacitors on them, within the preset, and the amplitude loop's control voltage and its capacitor are held at their balance point. The logic then loads code 32, waits four periods of `sq`, and judges six codes from the most significant bit down, each over 16 periods of `sq`. `done` rises after the sixth judgement, 1.0 to 1.16 ms after enable in the full run. The first judgement runs while the envelope still sags a little after `run`, which makes code 32 read slow by 0.1 to 0.4%, so a search that ends at 32 counts code 32 once more and takes 31 if that count reads fast; it still ends within about 1.16 ms. With `keep` high at the next enable, the held code is used at once, but only if the last search ended without `fail` and no reset came since. Otherwise a new search is made. The logic reads `keep` through its own two-stage synchroniser at the third clock edge after `en` rises, so `keep` must be set at least two clock cycles before `en` rises and held past that edge. If `sq` has no edge for 64 clock cycles, the search ends with `fail` high and code 32.
+When `en` rises, the bias and the reference ladder turn on while `run` is low. The preset switches hold `vi` at `vamp` and `vq` at `vcm` for 32 clock cycles, so the oscillation starts at its target amplitude. A low-resistance boost string in the ladder charges the taps, and the capacitors on them, within the preset, and the amplitude loop's control voltage and its capacitor are held at their balance point. The logic then loads code 32, waits four periods of `sq`, and judges six codes from the most significant bit down, each over 16 periods of `sq`. `done` rises after the sixth judgement, 1.0 to 1.16 ms after enable in the full run. The first judgement runs while the envelope still sags a little after `run`, which makes code 32 read slow by 0.1 to 0.4%, so a search that ends at 32 counts code 32 once more and takes 31 if that count reads fast; it still ends within about 1.16 ms. With `keep` high at the next enable, the held code is used at once, but only if the last search ended without `fail` and no reset came since. Otherwise a new search is made. The code is not searched again while `en` stays high or at an enable with `keep` high, so the frequency then follows temperature and supply and can leave 98 to 102 kHz within the operating conditions. Raise `en` with `keep` low to search again once either has moved. The logic reads `keep` through its own two-stage synchroniser at the third clock edge after `en` rises, so `keep` must be set at least two clock cycles before `en` rises and held past that edge. If `sq` has no edge for 64 clock cycles, the search ends with `fail` high and code 32.
 
 ## Building and testing
 

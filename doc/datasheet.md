@@ -33,7 +33,7 @@ The IP is the analog top `imagquad_analog` and the trim logic `imagquad_trim`. F
 | en | input | Enable. Low turns every bias and the ladder off, and `run` falls at once |
 | rst_n | input | Asynchronous reset of the logic, active low |
 | clk | input | 1 MHz reference clock, which must run from enable until `done` |
-| keep | input | Start at the held code without a search, after a search that ended without `fail` |
+| keep | input | Start at the held code without a search, after a search that ended without `fail`. The held code gives 100 kHz only at the supply and temperature of the search that found it. |
 | vi | output | In-phase sine, 100 mV peak around vdd/2, capacitive load of at most 2 pF |
 | vq | output | Quadrature sine, capacitive load of at most 1 pF |
 | sq | output | In-phase square wave |
@@ -57,7 +57,7 @@ You must raise `en` only once `vdd` lies within its range. If `en` rises while t
 
 ## Using it
 
-Hold `rst_n` low until the clock runs, then raise `en`. While `run` is low for 32 clock cycles, the preset holds `vi` at its target peak and `vq` at `vcm`, so the oscillation starts at its settled amplitude when `run` rises. The logic loads code 32, waits four periods of `sq`, and then judges six codes from the most significant bit down, each by counting clock cycles over 16 periods of `sq`. `done` rises when the code is final. If you raise `en` again with `keep` high, the held code is used at once. Set `keep` at least two clock cycles before `en` rises, because the logic reads it through its own synchroniser at the third clock edge after `en`. A reset, a search that ended with `fail`, or a disable during a search makes the next enable search again.
+Hold `rst_n` low until the clock runs, then raise `en`. While `run` is low for 32 clock cycles, the preset holds `vi` at its target peak and `vq` at `vcm`, so the oscillation starts at its settled amplitude when `run` rises. The logic loads code 32, waits four periods of `sq`, and then judges six codes from the most significant bit down, each by counting clock cycles over 16 periods of `sq`. `done` rises when the code is final. If you raise `en` again with `keep` high, the held code is used at once. The code is not searched again while `en` stays high or at an enable with `keep` high, so the frequency then follows temperature and supply and can leave 98 to 102 kHz within the operating conditions. Raise `en` with `keep` low to search again once either has moved. Set `keep` at least two clock cycles before `en` rises, because the logic reads it through its own synchroniser at the third clock edge after `en`. A reset, a search that ended with `fail`, or a disable during a search makes the next enable search again.
 
 ## Electrical characteristics
 
@@ -77,7 +77,7 @@ Sources of the figures:
 | Amplitude of `vi` (mV peak) | 85 to 115 | 91.26 | 100.37 | 108.30 | slow sample 4, fast | 90.13 to 109.66 |
 | Amplitude of `vq` (mV peak) | | 89.04 | 99.63 | 107.62 | slow sample 10, fast | 89.25 to 109.11 |
 | THD of `vi` (%) | at most 2 | 0.19 | 0.26 | 0.34 | slow sample 9, fast | 0.16 to 0.43 |
-| Start-up to 90% amplitude at the trimmed code, to stay (us) | at most 500 | 41.9 | 152.2 | 243.2 | fast, slow sample 4 | 41.9 to 223.5 |
+| Start-up to 90% of the amplitude read 250 to 350 us after the enable, at the trimmed code (us) | at most 500 | 41.9 | 152.2 | 243.2 | fast, slow sample 4 | 41.9 to 223.5 |
 | Enable to `done` (us) | at most 1200 | 985 | 1032 | 1068 | fast, slow | 957 to 1068 |
 | Supply current after trim (uA) | at most 50 at tt | 30.7 | 30.7 | 32.4 | tt, slow sample 2 | 28.9 to 35.0 |
 | Envelope overshoot after start-up (%) | at most 20 | 1.8 | 2.5 | 8.7 | fast, slow sample 4 | 1.0 to 15.8 |
@@ -89,6 +89,8 @@ Sources of the figures:
 | Frequency at code 63 (kHz) | at least 102 (at least 106 at slow and 70 C) | 106.04 | 130.57 | 161.83 | slow at 70 C, fast at 0 C | 106.04 to 161.83 |
 | Largest frequency step between codes (%, model) | at most 1.5 | 1.41 | 1.42 | 1.46 | fast, slow, all between codes 0 and 1 | not run |
 | Model against transistors at codes 0, 32 and 63 (%) | at most 3 | 0.22 | 0.22 | 0.35 | tt, fast | not run |
+
+At the slow corner and the slow, hot crossing the envelope at the trimmed code still rises 350 us after the enable, so 90% of its settled amplitude is reached later than this figure. Frequency after trim is read at the supply and temperature of the search.
 
 Where these figures come from:
 - The frequency at codes 0, 32 and 63 comes from the range bench (the code forced, 360 us from the preset).
